@@ -1,0 +1,1 @@
+"""Measurement and bench support for the barley-pipe converter."""

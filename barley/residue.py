@@ -1,0 +1,161 @@
+"""The residue path alone: stage-1 array, residue amplifier, current DAC and
+stage-2 array, driven by the bench in place of the sequencer.
+
+The input sits 16 LSB below mid-scale and the six stage-1 moves add up to zero,
+so every integration sees a residue of -16 LSB. The interstage gain seen by the
+codes is then G = 8 * V2 / dV16, where V2 is the stage-2 top-plate differential
+after an integration and dV16 the step of the stage-2 16-unit capacitor. The
+arrays are symmetric and the run has no mismatch, so there is no offset term.
+"""
+
+import numpy as np
+
+from . import bench
+from .spectrum import RecordError
+
+START = 1e-9
+FIRST = 16
+CYCLE = 6
+# stage-1 moves: (edge, flip); up5 then dn4 .. dn0 sum to zero
+MOVES = [(8, "up1_5"), (10, "dn1_4"), (11, "dn1_3"), (12, "dn1_2"), (13, "dn1_1"), (14, "dn1_0")]
+
+
+def edge(number, corner, falling=False):
+    """Time of a control change: the clock edge plus the flip-flop delay."""
+    return START + number * bench.PERIOD + corner.logic_delay
+
+
+def integrations(count):
+    return [FIRST + CYCLE * index for index in range(count)]
+
+
+def deck(corner, codes, hold=True, title="residue path"):
+    """One run holding one integration per current-DAC code."""
+    starts = integrations(len(codes))
+    last = starts[-1]
+    at = lambda number: edge(number, corner)
+    text = [bench.deck_head(corner, title), bench.supplies(corner), bench.clock(corner, START)]
+
+    # input 16 LSB below mid-scale
+    text.append(bench.level_source("inp", "vinp", 0.9 - 8 * bench.LSB))
+    text.append(bench.level_source("inn", "vinn", 0.9 + 8 * bench.LSB))
+
+    # stage 1: sample, then the six moves
+    reset, track = [(at(0.5), at(6.5))], [(at(1), at(7))]
+    if hold:
+        reset.append((at(last + 2.5), at(last + 8.5)))
+        track.append((at(last + 3), at(last + 9)))
+    text.append(bench.pulse_source("rst_top", "rst_top", reset, corner))
+    text.append(bench.pulse_source("track", "track", track, corner))
+    moved = {flip: at(number) for number, flip in MOVES}
+    for flip in bench.BUS_FLIPS1:
+        windows = [(moved[flip], at(last + 10))] if flip in moved else []
+        text.append(bench.pulse_source(flip, flip, windows, corner))
+    text.append(bench.level_source("en1", "en1", 0))
+    text.append(bench.level_source("en2", "en2", 0))
+
+    # amplifier controls: one integration per code
+    precharge = [(at(7.5), at(starts[0] - 0.5))] + [(at(start - 3.5), at(start - 0.5)) for start in starts[1:]]
+    text.append(bench.pwl_source("pre_b", "pre_b", _inverted(precharge, corner)))
+    text.append(bench.pulse_source("dac_en", "dac_en", [(at(start - 1), at(start + 2)) for start in starts], corner))
+    text.append(bench.pulse_source("steer", "steer", [(at(start), at(start + 2)) for start in starts], corner))
+    text.append(bench.pulse_source("rst2", "rst2", [(at(7), at(starts[0]))] + [(at(start - 4), at(start)) for start in starts[1:]], corner))
+
+    # Stage-2 step: the 16-unit capacitor after the last integration (and the hold)
+    step = last + (9 if hold else 3)
+    for flip in bench.BUS_FLIPS2:
+        windows = [(at(step), at(step + 1.5))] if flip == "up2_4" else []
+        text.append(bench.pulse_source(flip, flip, windows, corner))
+
+    # current-DAC code, changed while the DAC is off
+    changes = [0.0] + [at(start - 4) for start in starts[1:]]
+    for bit in range(6):
+        points = []
+        for when, code in zip(changes, codes):
+            level = corner.vdd * ((code >> bit) & 1)
+            points += [(when, points[-1][1] if points else level), (when + 100e-12, level)]
+        text.append(bench.pwl_source(f"code{bit}", f"cal_code{bit}", points))
+
+    text.append(_core())
+    stop = edge(step + 1.2, corner)
+    lines = [f".tran {bench.TSTEP} {stop:.4e}"]
+    diff = "par('v(xcore.top2p)-v(xcore.top2n)')"
+    for index, start in enumerate(starts):
+        lines.append(f".meas tran v2_{index} find {diff} at={at(start + 2.5):.4e}")
+    lines.append(f".meas tran step_before find {diff} at={at(step - 0.1):.4e}")
+    lines.append(f".meas tran step_after find {diff} at={at(step + 1):.4e}")
+    if hold:
+        lines.append(f".meas tran hold_start find {diff} at={at(last + 3):.4e}")
+        lines.append(f".meas tran hold_end find {diff} at={at(last + 8.5):.4e}")
+    stage1 = "par('v(xcore.top1p)-v(xcore.top1n)')"
+    lines.append(f".meas tran s1_before find {stage1} at={at(7.9):.4e}")
+    lines.append(f".meas tran s1_decide find {stage1} at={START + 8.5 * bench.PERIOD:.4e}")
+    lines.append(f".meas tran s1_settled find {stage1} at={at(9.9):.4e}")
+    return "\n".join(text + lines + [".end", ""])
+
+
+def _inverted(windows, corner):
+    """Active-low control: high except in the windows."""
+    points = [(0.0, corner.vdd)]
+    for start, stop in windows:
+        points += [(start, corner.vdd), (start + 100e-12, 0.0), (stop, 0.0), (stop + 100e-12, corner.vdd)]
+    return points
+
+
+def _core():
+    flips1 = " ".join(bench.BUS_FLIPS1)
+    flips2 = " ".join(bench.BUS_FLIPS2)
+    codes = " ".join(f"cal_code{bit}" for bit in range(5, -1, -1))
+    return (f"xcore vinp vinn vref clk clk_int track rst_top en1 {flips1} pre_b dac_en steer en2 rst2 {flips2} "
+            f"{codes} cmp1 cmp2 vdd 0 adc_analog\n"
+            "* sequencer inputs, as loads\ncclk_load clk_int 0 2f\ncmp1_load cmp1 0 2f\ncmp2_load cmp2 0 2f\n")
+
+
+def gains(log, count, hold=True):
+    """G for each integration of a run, and the run's other figures."""
+    names = [f"v2_{index}" for index in range(count)] + ["step_before", "step_after", "s1_before", "s1_decide", "s1_settled"]
+    names += ["hold_start", "hold_end"] if hold else []
+    values = bench.measures(log, names)
+    step = values["step_after"] - values["step_before"]
+    if step <= 0:
+        raise RecordError(f"the stage-2 step reads {step:.4g} V, so the array did not move")
+    gain = np.array([8 * values[f"v2_{index}"] / step for index in range(count)])
+    moved = values["s1_settled"] - values["s1_before"]
+    if moved <= 0:
+        raise RecordError("the stage-1 MSB move did not raise the top-plate differential")
+    figures = {
+        "settle_lsb": abs(256 * (values["s1_settled"] - values["s1_decide"]) / moved),
+        "alpha1": moved / (256 * bench.LSB),
+    }
+    if hold:
+        # in stage-2 LSB, the step being 16 of them
+        figures["hold_lsb"] = abs(values["hold_end"] - values["hold_start"]) / step * 16
+        figures["hold_mv"] = abs(values["hold_end"] - values["hold_start"]) * 1e3
+    return gain, figures
+
+
+def best_code(gain_by_code):
+    """The code whose gain is nearest 8, with its error in %."""
+    codes = sorted(gain_by_code)
+    errors = [abs(gain_by_code[code] / 8 - 1) for code in codes]
+    index = int(np.argmin(errors))
+    return codes[index], 100 * errors[index]
+
+
+def trim_search(corner, folder, label="trim"):
+    """The code nearest G = 8: two codes, a straight line through them, then
+    the predicted code and its neighbours. Returns (code, gains by code)."""
+    probe = [16, 48]
+    logs = bench.run({f"{label}_probe": deck(corner, probe, hold=False, title=f"{label}: residue path at codes 16, 48")}, folder)
+    measured, _ = gains(logs[f"{label}_probe"], len(probe), hold=False)
+    found = dict(zip(probe, measured))
+    slope = (measured[1] - measured[0]) / (probe[1] - probe[0])
+    if slope <= 0:
+        raise RecordError(f"the gain does not rise with the code ({measured[0]:.3f} at 16, {measured[1]:.3f} at 48)")
+    guess = int(round(probe[0] + (8 - measured[0]) / slope))
+    guess = min(max(guess, 1), 62)
+    near = [guess - 1, guess, guess + 1]
+    logs = bench.run({f"{label}_near": deck(corner, near, hold=False, title=f"{label}: residue path near code {guess}")}, folder)
+    measured, _ = gains(logs[f"{label}_near"], len(near), hold=False)
+    found.update(zip(near, measured))
+    return best_code(found)[0], found

@@ -1,0 +1,45 @@
+"""Whole converter at this corner: 8 DC levels on code centres, one conversion each."""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from barley import bench, codes, converter, residue  # noqa: E402
+
+# -0.75 V to +0.75 V, with 511 and 512 beside the major transition
+CENTRES = [32, 192, 352, 511, 512, 672, 832, 992]
+RUNS = 2
+
+
+def level(code):
+    return (code - 511.5) * bench.LSB
+
+
+def main():
+    corner = bench.corner_from_environment()
+    folder = corner.folder
+    code, _ = residue.trim_search(corner, folder)
+
+    per_run = len(CENTRES) // RUNS
+    conversions = converter.FILL + per_run
+    decks = {}
+    for run in range(RUNS):
+        centres = CENTRES[run * per_run:(run + 1) * per_run]
+        levels = [level(centres[0])] * converter.FILL + [level(centre) for centre in centres]
+        decks[f"dc{run}"] = converter.deck(corner, conversions, converter.level_inputs(levels), code, f"dc{run}",
+                                           f"dc run {run}: codes {centres}")
+    bench.run(decks, folder)
+
+    measured = []
+    for run in range(RUNS):
+        _, found = converter.record_codes(folder, f"dc{run}", corner, conversions)
+        measured += list(found)
+    for centre, value in zip(CENTRES, measured):
+        print(f"code_{centre} = {value}")
+    print(f"trim_code = {code}")
+    print(f"max_error_lsb = {codes.worst_error(measured, CENTRES):.3f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,79 @@
+* Stage-1 CDAC, bottom-plate sampled, split halves
+
+* two-input NOR
+.subckt cdac1_nor2 a b y vdd vss wn=0.42 wp=1.26
+xn1 y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xn2 y b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xp1 mid a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xp2 y b mid vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+.ends
+
+* inverter
+.subckt cdac1_inv a y vdd vss wn=0.42 wp=0.84 l=0.15
+xn y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l={l} ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l={l} ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+.ends
+
+* One flip of a bit. hold drives the half's starting switch and moved the
+* other one. moved waits for hold to fall, so the two never overlap, and it is
+* released after hold at the end of tracking so it cannot glitch on.
+.subckt cdac1_flip flip busy late hold moved vdd vss wn=0.42 wp=1.26
+xhold busy flip hold vdd vss cdac1_nor2 wn={wn} wp={wp}
+xmoved late hold moved vdd vss cdac1_nor2 wn={wn} wp={wp}
+.ends
+
+* One half: n cells of 3 x 3 um, its sampling segment and two drive switches
+.subckt cdac1_half top vin gate vref gref ggnd vss n=1 ws=0.42 wr=0.42 wg=0.42
+xcap top bottom sky130_fd_pr__cap_mim_m3_1 w=3 l=3 m={n}
+xsample bottom gate vin vss sky130_fd_pr__nfet_01v8 w={ws} l=0.15 ad={0.29*ws} as={0.29*ws} pd={2*(ws+0.29)} ps={2*(ws+0.29)}
+xref bottom gref vref vss sky130_fd_pr__nfet_01v8_lvt w={wr} l=0.15 ad={0.29*wr} as={0.29*wr} pd={2*(wr+0.29)} ps={2*(wr+0.29)} $ low threshold for overdrive at 0.8 V, ss_cold
+xgnd bottom ggnd vss vss sky130_fd_pr__nfet_01v8 w={wg} l=0.15 ad={0.29*wg} as={0.29*wg} pd={2*(wg+0.29)} ps={2*(wg+0.29)}
+
+* bottom plate to substrate, estimated
+cbottom bottom vss {1e-15*n}
+.ends
+
+* One capacitor of weight 2n units: four halves, two flips
+.subckt cdac1_bit topp topn vinp vinn gatep gaten vref up dn busy late vdd vss n=1 ws=0.42 wr=0.42 wg=0.42 wn=0.42 wp=1.26
+xup up busy late up_hold up_moved vdd vss cdac1_flip wn={wn} wp={wp}
+xdn dn busy late dn_hold dn_moved vdd vss cdac1_flip wn={wn} wp={wp}
+xpa topp vinp gatep vref dn_hold dn_moved vss cdac1_half n={n} ws={ws} wr={wr} wg={wg}
+xpb topp vinp gatep vref up_moved up_hold vss cdac1_half n={n} ws={ws} wr={wr} wg={wg}
+xna topn vinn gaten vref up_hold up_moved vss cdac1_half n={n} ws={ws} wr={wr} wg={wg}
+xnb topn vinn gaten vref dn_moved dn_hold vss cdac1_half n={n} ws={ws} wr={wr} wg={wg}
+.ends
+
+.subckt cdac1 vinp vinn gatep gaten topp topn vref track rst_top up5 up4 up3 up2 up1 up0 dn5 dn4 dn3 dn2 dn1 dn0 vdd vss
+
+* capacitors 16 8 4 2 1 1, halves of n cells
+xb5 topp topn vinp vinn gatep gaten vref up5 dn5 busy late vdd vss cdac1_bit n=16 ws=1.6 wr=1.9 wg=1.3 wn=0.84 wp=2.52 $ tau 0.3 ns on 320 fF at ss_cold
+xb4 topp topn vinp vinn gatep gaten vref up4 dn4 busy late vdd vss cdac1_bit n=8 ws=0.8 wr=0.96 wg=0.64
+xb3 topp topn vinp vinn gatep gaten vref up3 dn3 busy late vdd vss cdac1_bit n=4 ws=0.42 wr=0.48 wg=0.42
+xb2 topp topn vinp vinn gatep gaten vref up2 dn2 busy late vdd vss cdac1_bit n=2 ws=0.42 wr=0.42 wg=0.42
+xb1 topp topn vinp vinn gatep gaten vref up1 dn1 busy late vdd vss cdac1_bit n=1 ws=0.42 wr=0.42 wg=0.42
+xb0 topp topn vinp vinn gatep gaten vref up0 dn0 busy late vdd vss cdac1_bit n=1 ws=0.42 wr=0.42 wg=0.42
+
+* Drive enables. busy rises with track at once and falls about 0.3 ns after it,
+* once the bootstrapped segments are off. late falls another 0.2 ns later.
+xd1 track t1 vdd vss cdac1_inv l=0.3
+xd2 t1 t2 vdd vss cdac1_inv l=0.3
+xd3 t2 t3 vdd vss cdac1_inv l=0.3
+xd4 t3 t4 vdd vss cdac1_inv l=0.3
+xbusy_b track t4 busy_b vdd vss cdac1_nor2
+xbusy busy_b busy vdd vss cdac1_inv wn=1.26 wp=2.52
+xd5 t4 t5 vdd vss cdac1_inv l=0.3
+xd6 t5 t6 vdd vss cdac1_inv l=0.3
+xlate_b busy t6 late_b vdd vss cdac1_nor2
+xlate late_b late vdd vss cdac1_inv wn=1.26 wp=2.52
+
+* top-plate reset; opening it is the sampling instant
+xrst rst_top rst_b vdd vss cdac1_inv wn=0.84 wp=1.68
+xresetp topp rst_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xresetn topn rst_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* wire loads, estimated until drawn
+cwtopp topp vss 30f
+cwtopn topn vss 30f
+cwbusy busy vss 20f
+cwlate late vss 20f
+.ends
