@@ -3,14 +3,14 @@ stage-2 array, driven by the bench in place of the sequencer.
 
 The input sits 16 LSB below mid-scale and the six stage-1 moves add up to zero,
 so every integration sees a residue of -16 LSB. The interstage gain seen by the
-codes is then G = 8 * V2 / dV16, where V2 is the stage-2 top-plate differential
-after an integration and dV16 the step of the stage-2 16-unit capacitor. The
+codes is then G = 16 * V2 / dV32, where V2 is the stage-2 top-plate differential
+after an integration and dV32 the step of the stage-2 32-unit capacitor. The
 arrays are symmetric and the run has no mismatch, so there is no offset term.
 """
 
 import numpy as np
 
-from . import bench
+from . import bench, reference
 from .spectrum import RecordError
 
 START = 1e-9
@@ -61,10 +61,10 @@ def deck(corner, codes, hold=True, title="residue path"):
     text.append(bench.pulse_source("steer", "steer", [(at(start), at(start + 2)) for start in starts], corner))
     text.append(bench.pulse_source("rst2", "rst2", [(at(7), at(starts[0]))] + [(at(start - 4), at(start)) for start in starts[1:]], corner))
 
-    # Stage-2 step: the 16-unit capacitor after the last integration (and the hold)
+    # Stage-2 step: the 32-unit capacitor after the last integration (and the hold)
     step = last + (9 if hold else 3)
     for flip in bench.BUS_FLIPS2:
-        windows = [(at(step), at(step + 1.5))] if flip == "up2_4" else []
+        windows = [(at(step), at(step + 1.5))] if flip == "up2_5" else []
         text.append(bench.pulse_source(flip, flip, windows, corner))
 
     # current-DAC code, changed while the DAC is off
@@ -77,13 +77,15 @@ def deck(corner, codes, hold=True, title="residue path"):
         text.append(bench.pwl_source(f"code{bit}", f"cal_code{bit}", points))
 
     text.append(_core())
-    stop = edge(step + 1.2, corner)
+    text.append(reference.initial_conditions("xcore.xdac"))
+    stop = edge(step + 1.6, corner)
     lines = [f".tran {bench.TSTEP} {stop:.4e}"]
     diff = "par('v(xcore.top2p)-v(xcore.top2n)')"
     for index, start in enumerate(starts):
         lines.append(f".meas tran v2_{index} find {diff} at={at(start + 2.5):.4e}")
     lines.append(f".meas tran step_before find {diff} at={at(step - 0.1):.4e}")
-    lines.append(f".meas tran step_after find {diff} at={at(step + 1):.4e}")
+    lines.append(f".meas tran step_decide find {diff} at={START + (step + 0.5) * bench.PERIOD:.4e}")
+    lines.append(f".meas tran step_after find {diff} at={at(step + 1.4):.4e}")
     if hold:
         lines.append(f".meas tran hold_start find {diff} at={at(last + 3):.4e}")
         lines.append(f".meas tran hold_end find {diff} at={at(last + 8.5):.4e}")
@@ -113,23 +115,24 @@ def _core():
 
 def gains(log, count, hold=True):
     """G for each integration of a run, and the run's other figures."""
-    names = [f"v2_{index}" for index in range(count)] + ["step_before", "step_after", "s1_before", "s1_decide", "s1_settled"]
+    names = [f"v2_{index}" for index in range(count)] + ["step_before", "step_decide", "step_after", "s1_before", "s1_decide", "s1_settled"]
     names += ["hold_start", "hold_end"] if hold else []
     values = bench.measures(log, names)
     step = values["step_after"] - values["step_before"]
     if step <= 0:
         raise RecordError(f"the stage-2 step reads {step:.4g} V, so the array did not move")
-    gain = np.array([8 * values[f"v2_{index}"] / step for index in range(count)])
+    gain = np.array([16 * values[f"v2_{index}"] / step for index in range(count)])
     moved = values["s1_settled"] - values["s1_before"]
     if moved <= 0:
         raise RecordError("the stage-1 MSB move did not raise the top-plate differential")
     figures = {
         "settle_lsb": abs(256 * (values["s1_settled"] - values["s1_decide"]) / moved),
         "alpha1": moved / (256 * bench.LSB),
+        "settle2_lsb": abs(32 * (values["step_after"] - values["step_decide"]) / step),
     }
     if hold:
-        # in stage-2 LSB, the step being 16 of them
-        figures["hold_lsb"] = abs(values["hold_end"] - values["hold_start"]) / step * 16
+        # in stage-2 LSB, the step being 32 of them
+        figures["hold_lsb"] = abs(values["hold_end"] - values["hold_start"]) / step * 32
         figures["hold_mv"] = abs(values["hold_end"] - values["hold_start"]) * 1e3
     return gain, figures
 

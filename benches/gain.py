@@ -35,6 +35,7 @@ def main():
     print(f"max_step_pct = {max(steps):.3f}")
     print(f"hold_lsb = {max(extra['hold_lsb'] for extra in figures):.4f}")
     print(f"settle_lsb = {max(extra['settle_lsb'] for extra in figures):.3f}")
+    print(f"settle2_lsb = {max(extra['settle2_lsb'] for extra in figures):.3f}")
     print(f"alpha1 = {figures[0]['alpha1']:.4f}")
 
 

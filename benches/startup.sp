@@ -1,9 +1,8 @@
 current_dac start-up from a supply ramp
 .include ../cells/current_dac.sp
 
-* Two copies of the DAC at code 32 with en high. The ramped copy must start by itself. The held
-* copy has a steady supply and its loop forced to the operating point with .ic, so its final
-* current is the design value and does not depend on the start-up device.
+* The held copy runs from a steady supply with its loop forced to the operating point by .ic.
+* Its final current is the design value, so a ramped copy stuck at zero current cannot pass.
 
 * ramped copy
 vsup vdd_src 0 pwl(0 0 1u {vdd})
@@ -25,7 +24,7 @@ rcode_held vdd_held code_held 50
 xheld clk_held code_held 0 0 0 0 0 code_held tail_held vdd_held 0 current_dac
 vmeter_held tail_held_src tail_held 0
 rload_held vdd_held tail_held_src 25k
-.ic v(xheld.loop_n)=0.5 v(xheld.loop_p)={vdd-0.8} v(xheld.sc_node)=0.1 v(xheld.bias)=0.6
+.ic v(xheld.loop_n)=0.7 v(xheld.loop_p)={vdd-1} v(xheld.sc_node)=0.07 v(xheld.bias)=0.63
 
 * both currents through the same 20 ns filter, 1 V per mA
 bfilter 0 filtered i=i(vmeter)
@@ -37,9 +36,9 @@ cfilter_held filtered_held 0 20p
 
 .control
 tran 100p 4u
-meas tran design avg v(filtered_held) from=3.5u to=4u
-meas tran final avg v(filtered) from=3.9u to=4u
-let error = abs(v(filtered)/design - 1)
+meas tran design_ma avg v(filtered_held) from=3.5u to=4u
+meas tran final_ma avg v(filtered) from=3.9u to=4u
+let error = abs(v(filtered)/design_ma - 1)
 let settle = 0
 let k = length(time) - 1
 while k > 0
@@ -52,8 +51,8 @@ while k > 0
   end
   let k = k - 1
 end
-let design_ua = design*1e3
-let final_ua = final*1e3
+let design_ua = design_ma*1e3
+let final_ua = final_ma*1e3
 echo "settle_ns = $&settle"
 echo "final_ua = $&final_ua"
 echo "design_ua = $&design_ua"

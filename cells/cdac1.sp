@@ -26,7 +26,7 @@ xmoved late hold moved vdd vss cdac1_nor2 wn={wn} wp={wp}
 .subckt cdac1_half top vin gate vref gref ggnd vss n=1 ws=0.42 wr=0.42 wg=0.42
 xcap top bottom sky130_fd_pr__cap_mim_m3_1 w=3 l=3 m={n}
 xsample bottom gate vin vss sky130_fd_pr__nfet_01v8 w={ws} l=0.15 ad={0.29*ws} as={0.29*ws} pd={2*(ws+0.29)} ps={2*(ws+0.29)}
-xref bottom gref vref vss sky130_fd_pr__nfet_01v8_lvt w={wr} l=0.15 ad={0.29*wr} as={0.29*wr} pd={2*(wr+0.29)} ps={2*(wr+0.29)} $ low threshold for overdrive at 0.8 V, ss_cold
+xref bottom gref vref vss sky130_fd_pr__nfet_01v8_lvt w={wr} l=0.15 ad={0.29*wr} as={0.29*wr} pd={2*(wr+0.29)} ps={2*(wr+0.29)} $ LVT and wide, the gate sees only vdd - vref with the source at 0.8 V
 xgnd bottom ggnd vss vss sky130_fd_pr__nfet_01v8 w={wg} l=0.15 ad={0.29*wg} as={0.29*wg} pd={2*(wg+0.29)} ps={2*(wg+0.29)}
 
 * bottom plate to substrate, estimated
@@ -46,10 +46,10 @@ xnb topn vinn gaten vref dn_moved dn_hold vss cdac1_half n={n} ws={ws} wr={wr} w
 .subckt cdac1 vinp vinn gatep gaten topp topn vref track rst_top up5 up4 up3 up2 up1 up0 dn5 dn4 dn3 dn2 dn1 dn0 vdd vss
 
 * capacitors 16 8 4 2 1 1, halves of n cells
-xb5 topp topn vinp vinn gatep gaten vref up5 dn5 busy late vdd vss cdac1_bit n=16 ws=1.6 wr=1.9 wg=1.3 wn=0.84 wp=2.52 $ tau 0.3 ns on 320 fF at ss_cold
-xb4 topp topn vinp vinn gatep gaten vref up4 dn4 busy late vdd vss cdac1_bit n=8 ws=0.8 wr=0.96 wg=0.64
-xb3 topp topn vinp vinn gatep gaten vref up3 dn3 busy late vdd vss cdac1_bit n=4 ws=0.42 wr=0.48 wg=0.42
-xb2 topp topn vinp vinn gatep gaten vref up2 dn2 busy late vdd vss cdac1_bit n=2 ws=0.42 wr=0.42 wg=0.42
+xb5 topp topn vinp vinn gatep gaten vref up5 dn5 busy late vdd vss cdac1_bit n=16 ws=1.6 wr=6.4 wg=1.3 wn=1.26 wp=3.78 $ vref switch 1 kohm at ss_cold, tau 0.35 ns on 336 fF
+xb4 topp topn vinp vinn gatep gaten vref up4 dn4 busy late vdd vss cdac1_bit n=8 ws=0.8 wr=3.2 wg=0.64 wn=0.84 wp=2.52
+xb3 topp topn vinp vinn gatep gaten vref up3 dn3 busy late vdd vss cdac1_bit n=4 ws=0.42 wr=1.6 wg=0.42
+xb2 topp topn vinp vinn gatep gaten vref up2 dn2 busy late vdd vss cdac1_bit n=2 ws=0.42 wr=0.8 wg=0.42
 xb1 topp topn vinp vinn gatep gaten vref up1 dn1 busy late vdd vss cdac1_bit n=1 ws=0.42 wr=0.42 wg=0.42
 xb0 topp topn vinp vinn gatep gaten vref up0 dn0 busy late vdd vss cdac1_bit n=1 ws=0.42 wr=0.42 wg=0.42
 

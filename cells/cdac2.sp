@@ -47,9 +47,9 @@ xnb topn vref dn_moved dn_hold vss cdac2_half n={n} wr={wr} wg={wg}
 .subckt cdac2 topp topn vref rst up5 up4 up3 up2 up1 up0 dn5 dn4 dn3 dn2 dn1 dn0 vdd vss
 
 * capacitors 32 16 8 4 2 1 units, halves of n cells
-xb5 topp topn vref up5 dn5 rst rst_b vdd vss cdac2_bit n=32 wr=0.84 wg=0.6 $ tau 0.15 ns on 90 fF at ss_cold
-xb4 topp topn vref up4 dn4 rst rst_b vdd vss cdac2_bit n=16 wr=0.42 wg=0.42
-xb3 topp topn vref up3 dn3 rst rst_b vdd vss cdac2_bit n=8
+xb5 topp topn vref up5 dn5 rst rst_b vdd vss cdac2_bit n=32 wr=2.2 wg=0.6 $ vref switch 3 kohm at ss_cold, tau 0.25 ns on 90 fF
+xb4 topp topn vref up4 dn4 rst rst_b vdd vss cdac2_bit n=16 wr=1.1 wg=0.42
+xb3 topp topn vref up3 dn3 rst rst_b vdd vss cdac2_bit n=8 wr=0.55
 xb2 topp topn vref up2 dn2 rst rst_b vdd vss cdac2_bit n=4
 xb1 topp topn vref up1 dn1 rst rst_b vdd vss cdac2_bit n=2
 xb0 topp topn vref up0 dn0 rst rst_b vdd vss cdac2_bit n=1

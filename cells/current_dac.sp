@@ -2,22 +2,27 @@
 .subckt current_dac clk code5 code4 code3 code2 code1 code0 en tail vdd vss wgm=0.42 lgm=0.5
 
 * constant-gm loop
-* xgm matches the residue_amp pair in type, length and current density (wpair/wgm = 19, the pair current over the loop current at code 32).
-xgm loop_n loop_n vss vss sky130_fd_pr__nfet_01v8 w={wgm} l={lgm} ad={0.29*wgm} as={0.29*wgm} pd={2*(wgm+0.29)} ps={2*(wgm+0.29)}
-xgm_wide loop_p loop_n sc_node vss sky130_fd_pr__nfet_01v8 w={wgm} l={lgm} ad={0.29*wgm} as={0.29*wgm} pd={2*(wgm+0.29)} ps={2*(wgm+0.29)} m=4
-xmirror_n loop_n loop_p vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmirror_p loop_p loop_p vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* xgm copies one residue_amp input device at the pair's current density (pair width = 7*wgm,
+* and each pair device carries 7 times the xgm current at code 32). Edit wgm and lgm with the pair.
+* The degenerated side runs at a quarter of the xgm current in the same width to save supply current.
+xgm loop_n loop_n vss vss sky130_fd_pr__nfet_01v8_lvt w={wgm} l={lgm} ad={0.29*wgm} as={0.29*wgm} pd={2*(wgm+0.29)} ps={2*(wgm+0.29)}
+xgm_wide loop_p loop_n sc_node vss sky130_fd_pr__nfet_01v8_lvt w={wgm} l={lgm} ad={0.29*wgm} as={0.29*wgm} pd={2*(wgm+0.29)} ps={2*(wgm+0.29)}
+xmirror_n loop_n loop_p vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4
+xmirror_p loop_p loop_p vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Keep the loop's dominant pole here, well below the filter's, because the filter shorts the
+* resistor at high frequency and the loop gain there is near 2.
+xcloop loop_p vdd sky130_fd_pr__cap_mim_m3_1 w=CLOOP l=CLOOP
 
 * start-up
 xstart_load start vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xstart_sense start loop_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xstart loop_p start loop_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xstart_sense start bias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xstart loop_p start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * switched-capacitor resistor
 xsc_on sc_top phase1 sc_node vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsc_off sc_top phase2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 16 stage-2 unit cells, each two 1x1 um halves
-xcsc sc_top vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=32
+* 18 stage-2 unit cells, each two 1x1 um halves
+xcsc sc_top vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=36
 xcfilter sc_node vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * non-overlapping phases
@@ -33,52 +38,55 @@ xnor2_pa nor2_mid clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=
 xnor2_pb phase2 phase1 nor2_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * DAC bias
-xcopy bias loop_p vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdiode bias bias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=3
-xcbias bias vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xcopy bias loop_p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
+xdiode bias bias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=6
+xcbias bias vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* The sinks release gate charge onto the bias line when en rises. This capacitor takes back
+* about the same charge from en_b so the current during en matches the DC mirror ratio.
+xcbalance bias en_b sky130_fd_pr__cap_mim_m3_1 w=2.7 l=2.7
 
-* base current, 80 units
-xbase common bias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=80
+* base current, 88 units
+xbase common bias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=88
 
 * bit 5
 xcode5_inv_n code5_b code5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcode5_inv_p code5_b code5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcode5_pass gate5 code5 bias vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcode5_pass gate5 code5 bias vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcode5_off gate5 code5_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsink5 common gate5 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=32
 
 * bit 4
 xcode4_inv_n code4_b code4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcode4_inv_p code4_b code4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcode4_pass gate4 code4 bias vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcode4_pass gate4 code4 bias vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcode4_off gate4 code4_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsink4 common gate4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=16
 
 * bit 3
 xcode3_inv_n code3_b code3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcode3_inv_p code3_b code3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcode3_pass gate3 code3 bias vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcode3_pass gate3 code3 bias vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcode3_off gate3 code3_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsink3 common gate3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=8
 
 * bit 2
 xcode2_inv_n code2_b code2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcode2_inv_p code2_b code2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcode2_pass gate2 code2 bias vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcode2_pass gate2 code2 bias vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcode2_off gate2 code2_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsink2 common gate2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=4
 
 * bit 1
 xcode1_inv_n code1_b code1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcode1_inv_p code1_b code1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcode1_pass gate1 code1 bias vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcode1_pass gate1 code1 bias vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcode1_off gate1 code1_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsink1 common gate1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=2
 
 * bit 0
 xcode0_inv_n code0_b code0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcode0_inv_p code0_b code0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcode0_pass gate0 code0 bias vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcode0_pass gate0 code0 bias vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcode0_off gate0 code0_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsink0 common gate0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
@@ -95,4 +103,5 @@ cwire_bias bias vss 10f
 cwire_phase1 phase1 vss 2f
 cwire_phase2 phase2 vss 2f
 cwire_sc sc_top vss 2f
+cwire_en_b en_b vss 2f
 .ends

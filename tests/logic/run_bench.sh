@@ -33,4 +33,4 @@ result=$(grep -E '^failures = [0-9]+$' "$work/$name.log") || {
   exit 1
 }
 grep '^FAIL' "$work/$name.log" >&2 || true
-echo "$result"
+echo "sequencer_${result}"

@@ -1,0 +1,159 @@
+barley-pipe design note
+=======================
+
+barley-pipe is a 10-bit, 10 MS/s two-stage pipelined SAR converter on SKY130
+at 1.8 V. A 5-bit stage with one redundant step resolves the coarse code on a
+bottom-plate-sampled MIM array. Its residue is integrated for two clock
+periods by an open-loop NMOS pair straight onto the 7-bit stage-2 array, and
+the stage-2 SAR resolves it while stage 1 samples again. The design adapts
+the converter of *A 12-Bit 80 MSamples/sec Pipelined SAR ADC* (Siddiqui,
+PAF-KIET, 2016) from 55 nm at 1.2 V to SKY130 at 1.8 V, and this note lists
+what we changed and why.
+
+Signal path
+-----------
+
+The input is 1.6 Vpp differential at 0.9 V. While ``track`` is high the
+bootstrapped segments connect every bottom plate to its input and the PMOS
+reset holds both top plates at vdd. The sample is taken when the reset opens
+at 6.5. At 7.0 the segments open and every bottom plate goes to its starting
+level, so each top plate drops to vdd - alpha1 * (vin - 0.4 V).
+
+Both arrays use split capacitors. Every capacitor is two equal halves, one
+starting at vref and one at ground, so the array starts at mid-code. A
+decision moves one half on each side in opposite directions, so the top-plate
+common mode never moves and each half switches at most once a conversion.
+
+.. list-table:: Arrays
+   :header-rows: 1
+
+   * - Array
+     - Capacitors (units a side)
+     - Unit
+     - Total a side
+   * - stage 1
+     - 16, 8, 4, 2, 1, 1
+     - 40 fF, two 3 x 3 um MIM halves
+     - 1.28 pF
+   * - stage 2
+     - 32, 16, 8, 4, 2, 1 and a fixed 1-unit dummy
+     - 5.3 fF, two 1 x 1 um MIM halves
+     - 0.34 pF
+
+The stage-1 decisions s1 to s6 weigh 256, 128, 64, 32, 16 and 16 LSB. The
+last stage-1 residue lies within +-16 LSB, and stage 2 covers +-64 LSB, so a
+stage-1 decision error of up to 48 LSB is corrected digitally. The output
+code is 512 + sum(sk * wk) + D2s, clipped to 0 to 1023.
+
+Residue amplifier
+-----------------
+
+The amplifier's tail current runs from 13.0, with the pair's drains dumped to
+vdd by PMOS switches. At 14.0 the dumps open and NMOS switches join the
+drains (crossed, for a non-inverting gain) to the stage-2 top plates, which
+were precharged to vdd. For exactly two periods (12.5 ns) the pair's
+differential current discharges the plates, and the gain seen by the codes is
+G = gm * t * alpha1 / C2. We define G by the codes: G = 8 means a stage-1
+move of 16 LSB shifts D2s by 16, so G includes both arrays' attenuation.
+
+The drain switches are on only while the tail current flows in the pair.
+While stage 1 tracks, the pair's gates sit at vdd and its common source
+floats, and without the switches both devices would join the stage-2 top
+plates during the stage-2 conversion.
+
+The pair is an LVT device at L = 0.5 um running near gm/Id = 10 at typical.
+The plan's moderate inversion (gm/Id 12 to 15) compressed the gain by 6.6% at
+an 85 mV residue, which a stage-1 decision error can reach. At gm/Id = 10 the
+compression stays under 4% there and the deviation from a line over the
+normal +-21 mV residue is under 0.1 mV at the outputs.
+
+Bias and gain calibration
+-------------------------
+
+The tail current comes from a 6-bit binary current DAC on top of a fixed
+base. Its reference is a constant-gm loop whose resistor is a switched
+capacitor of stage-2 unit cells clocked at 160 MHz, so the reference's gm is
+set by f * C_sc. The amplifier's input device copies the loop's gm device in
+type, length and current density, so G follows the ratio C_sc / C2 and the
+product f * t = 2, and the MIM corner drops out of it. The current DAC then
+trims only what is left (device mismatch between the loop and the pair,
+moderate-inversion curvature and the arrays' parasitics).
+
+The background calibration loop is not built yet, so the sequencer loads the
+current-DAC code from ``cal_init`` at reset and holds it. The transistor
+benches search each corner's best code on the residue path alone and load
+it.
+
+Sequencer
+---------
+
+The sequencer is synthesizable SystemVerilog and runs inside ngspice through
+d_cosim and Verilator. A free-running phase counter splits each conversion
+into 16 periods, and every array, comparator and amplifier control is a
+flip-flop. The sampling instant (rst_top) and the end of the precharge
+(pre_b) fall on falling edges, so these two come from negative-edge
+flip-flops. The code of the sample taken at 6.5 of conversion n is assembled
+at 7.0 of conversion n + 1 and registered at 8.0 with ``valid``.
+
+Changes from the thesis
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Thesis (section)
+     - barley-pipe
+     - Reason
+   * - Sub-ranging flash ahead of the stage-1 SAR (3.3.4, 4.3)
+     - dropped; stage 1 is a plain 5-bit SAR with one redundant step
+     - At 10 MS/s and 16 periods a conversion there is time for six stage-1
+       comparisons, and the flash's comparators and their offset calibration
+       cost more power and area than they save here.
+   * - Sub-binary arrays (4.2)
+     - binary arrays with one redundant stage-1 step
+     - One redundant step gives 48 LSB of correction, which covers the
+       reference droop and settling at the slow corner, and keeps the code
+       arithmetic a plain sum.
+   * - On-chip reference buffer (4.5)
+     - dropped; vref comes from the bench through 10 ohm onto 40 pF of MIM
+     - The buffer's power and bandwidth are not needed when the decoupling
+       holds the largest switching event's droop inside the redundancy.
+   * - Top-plate sampling and monotonic switching (4.2.1)
+     - bottom-plate sampling in stage 1 and split-capacitor switching in both
+       arrays
+     - Split switching keeps the top-plate common mode fixed for the
+       comparator and the amplifier, and bottom-plate sampling takes the
+       sampling instant from one PMOS reset, independent of the input.
+   * - Gain gm * T * beta / C held by a resistor-biased tail (4.6, eq. 4.5)
+     - tail from a constant-gm loop with a switched-capacitor resistor, trimmed
+       by a 6-bit current DAC
+     - With a poly resistor the mid-code gain spread from about 5.7 to 11.4
+       over the corners, beyond any DAC range. The switched capacitor ties gm
+       to f * C_sc, so the gain follows a capacitor ratio.
+   * - Residue amplifier drains tied to the stage-2 array
+     - NMOS drain switches, on only while the tail is steered into the pair
+     - Stops the pair from joining the stage-2 top plates while stage 1
+       tracks with its gates at vdd.
+   * - Gain calibration from the extra stage-1 comparison (4.6.1)
+     - the same conditional-means estimator, counting a conversion only when
+       its coarse code lies at least 96 LSB inside the previous block's
+       extremes
+     - A sine is not uniform inside the coarse steps near its peaks, which
+       biases the plain estimate by 5 to 7%. The window holds the bias within
+       0.15% from -3 dBFS to full scale. The loop is not built yet.
+
+Calibration rules for the loop still to be built
+------------------------------------------------
+
+The loop must keep to these rules, each from a case worked through the plan:
+
+* The range of coarse codes is measured over a fixed number of all
+  conversions, counted or not, and each block restarts with the new range, so
+  a spell of small signal cannot freeze the loop until reset.
+* A block is discarded unless the D2s histogram of each s6 sign is flat, so
+  an input that rests at one level between bursts cannot pull the gain code.
+* The fine steps have a dead zone of about +-0.5%, and the calibration record
+  runs at least 16 fine blocks past 2^22 conversions, failing if any of them
+  uses a code outside the gain row.
+* Each stage-1 decision's settling error, taken from the block runs, goes
+  into the calibration model.
