@@ -16,7 +16,9 @@ PHASES = 16
 CONVERSION = PERIOD * PHASES
 LSB = 1.6 / 1024
 ROOT = Path(__file__).resolve().parent.parent
-TSTEP = os.environ.get("BARLEY_TSTEP", "100p")
+# Largest time step of the transient runs; the accuracy bench checks it
+# against 20 ps and reltol 1e-4 on the residue.
+TSTEP = "100p"
 
 # Flip-flop delay of the sequencer's outputs (sky130_fd_sc_hd, clock to Q
 # through the output buffer), by process corner.

@@ -57,7 +57,7 @@ def deck(corner, conversions, inputs, code, name, title, supply_points=None):
     cal = " ".join(f"cal_code{bit}" for bit in range(5, -1, -1))
     inits = " ".join(f"cal_init{bit}" for bit in range(5, -1, -1))
     text.append(f"xadc vinp vinn vref clk rst_n cal_en {inits} {outputs} valid {cal} vdd 0 adc_core")
-    text.append(reference.initial_conditions("xadc.xanalog.xdac"))
+    text.append(reference.initial_conditions("xadc.xanalog.xdac", corner.name))
     text.append("* next stage on the outputs")
     text += [f"cload{name} {name} 0 5f" for name in ["valid", *outputs.split(), *cal.split()]]
     stop = stop_time(conversions)

@@ -1,11 +1,14 @@
 """The residue path alone: stage-1 array, residue amplifier, current DAC and
-stage-2 array, driven by the bench in place of the sequencer.
+stage-2 array, driven by the bench in place of the sequencer, with the
+sequencer's own timing.
 
-The input sits 16 LSB below mid-scale and the six stage-1 moves add up to zero,
-so every integration sees a residue of -16 LSB. The interstage gain seen by the
-codes is then G = 16 * V2 / dV32, where V2 is the stage-2 top-plate differential
-after an integration and dV32 the step of the stage-2 32-unit capacitor. The
-arrays are symmetric and the run has no mismatch, so there is no offset term.
+Each conversion frame samples an input 16 LSB below mid-scale and makes six
+stage-1 moves that add up to zero, so every integration sees a residue of
+-16 LSB. The interstage gain seen by the codes is then G = 16 * V2 / dV32,
+where V2 is the stage-2 top-plate differential after an integration and dV32
+the step of the stage-2 32-unit capacitor. The arrays are symmetric and the
+run has no mismatch, so there is no offset term. The first frame warms the
+current DAC up to its periodic state and is not used.
 """
 
 import numpy as np
@@ -14,25 +17,20 @@ from . import bench, reference
 from .spectrum import RecordError
 
 START = 1e-9
-FIRST = 16
-CYCLE = 6
-# stage-1 moves: (edge, flip); up5 then dn4 .. dn0 sum to zero
-MOVES = [(8, "up1_5"), (10, "dn1_4"), (11, "dn1_3"), (12, "dn1_2"), (13, "dn1_1"), (14, "dn1_0")]
+# stage-1 moves: (phase, flip); up5 then dn4 .. dn0 sum to zero
+MOVES = [(8, "up1_5"), (9, "dn1_4"), (10, "dn1_3"), (11, "dn1_2"), (12, "dn1_1"), (13, "dn1_0")]
 
 
-def edge(number, corner, falling=False):
+def edge(number, corner):
     """Time of a control change: the clock edge plus the flip-flop delay."""
     return START + number * bench.PERIOD + corner.logic_delay
 
 
-def integrations(count):
-    return [FIRST + CYCLE * index for index in range(count)]
-
-
-def deck(corner, codes, hold=True, title="residue path"):
-    """One run holding one integration per current-DAC code."""
-    starts = integrations(len(codes))
-    last = starts[-1]
+def deck(corner, codes, title="residue path", timestep=bench.TSTEP, options=""):
+    """One run: a warm-up frame, one frame per current-DAC code, and a last
+    frame for the hold figure and the stage-2 step."""
+    frames = len(codes) + 1
+    last = bench.PHASES * frames
     at = lambda number: edge(number, corner)
     text = [bench.deck_head(corner, title), bench.supplies(corner), bench.clock(corner, START)]
 
@@ -40,59 +38,55 @@ def deck(corner, codes, hold=True, title="residue path"):
     text.append(bench.level_source("inp", "vinp", 0.9 - 8 * bench.LSB))
     text.append(bench.level_source("inn", "vinn", 0.9 + 8 * bench.LSB))
 
-    # stage 1: sample, then the six moves
-    reset, track = [(at(0.5), at(6.5))], [(at(1), at(7))]
-    if hold:
-        reset.append((at(last + 2.5), at(last + 8.5)))
-        track.append((at(last + 3), at(last + 9)))
-    text.append(bench.pulse_source("rst_top", "rst_top", reset, corner))
-    text.append(bench.pulse_source("track", "track", track, corner))
-    moved = {flip: at(number) for number, flip in MOVES}
+    # stage 1: sample, then the six moves, in every frame
+    origins = [bench.PHASES * frame for frame in range(frames + 1)]
+    text.append(bench.pulse_source("rst_top", "rst_top", [(at(o + 0.5), at(o + 6.5)) for o in origins], corner))
+    text.append(bench.pulse_source("track", "track", [(at(o + 1), at(o + 7)) for o in origins], corner))
+    moved = {flip: phase for phase, flip in MOVES}
     for flip in bench.BUS_FLIPS1:
-        windows = [(moved[flip], at(last + 10))] if flip in moved else []
+        windows = [(at(o + moved[flip]), at(o + 17)) for o in origins[:-1]] if flip in moved else []
         text.append(bench.pulse_source(flip, flip, windows, corner))
     text.append(bench.level_source("en1", "en1", 0))
     text.append(bench.level_source("en2", "en2", 0))
 
-    # amplifier controls: one integration per code
-    precharge = [(at(7.5), at(starts[0] - 0.5))] + [(at(start - 3.5), at(start - 0.5)) for start in starts[1:]]
-    text.append(bench.pwl_source("pre_b", "pre_b", _inverted(precharge, corner)))
-    text.append(bench.pulse_source("dac_en", "dac_en", [(at(start - 1), at(start + 2)) for start in starts], corner))
-    text.append(bench.pulse_source("steer", "steer", [(at(start), at(start + 2)) for start in starts], corner))
-    text.append(bench.pulse_source("rst2", "rst2", [(at(7), at(starts[0]))] + [(at(start - 4), at(start)) for start in starts[1:]], corner))
+    # amplifier: precharge, tail on, integration
+    busy = origins[:-1]
+    text.append(bench.pwl_source("pre_b", "pre_b", _inverted([(at(o + 7.5), at(o + 13.5)) for o in busy], corner)))
+    text.append(bench.pulse_source("dac_en", "dac_en", [(at(o + 13), at(o + 16)) for o in busy], corner))
+    text.append(bench.pulse_source("steer", "steer", [(at(o + 14), at(o + 16)) for o in busy], corner))
+    text.append(bench.pulse_source("rst2", "rst2", [(at(o + 7), at(o + 14)) for o in busy], corner))
 
-    # Stage-2 step: the 32-unit capacitor after the last integration (and the hold)
-    step = last + (9 if hold else 3)
+    # stage-2 step: the 32-unit capacitor in the last frame
     for flip in bench.BUS_FLIPS2:
-        windows = [(at(step), at(step + 1.5))] if flip == "up2_5" else []
+        windows = [(at(last + 7), at(last + 9))] if flip == "up2_5" else []
         text.append(bench.pulse_source(flip, flip, windows, corner))
 
-    # current-DAC code, changed while the DAC is off
-    changes = [0.0] + [at(start - 4) for start in starts[1:]]
+    # current-DAC code of each frame, changed at 1.0 while the DAC is off
+    plan = [codes[0]] + list(codes)
     for bit in range(6):
-        points = []
-        for when, code in zip(changes, codes):
-            level = corner.vdd * ((code >> bit) & 1)
-            points += [(when, points[-1][1] if points else level), (when + 100e-12, level)]
+        points = [(0.0, corner.vdd * ((plan[0] >> bit) & 1))]
+        for frame, code in enumerate(plan[1:], start=1):
+            when = at(bench.PHASES * frame + 1)
+            points += [(when, points[-1][1]), (when + 100e-12, corner.vdd * ((code >> bit) & 1))]
         text.append(bench.pwl_source(f"code{bit}", f"cal_code{bit}", points))
 
     text.append(_core())
-    text.append(reference.initial_conditions("xcore.xdac"))
-    stop = edge(step + 1.6, corner)
-    lines = [f".tran {bench.TSTEP} {stop:.4e}"]
+    text.append(reference.initial_conditions("xcore.xdac", corner.name))
+    stop = at(last + 8.8)
+    lines = [f".options {options}"] * bool(options) + [f".tran {timestep} {stop:.4e}"]
     diff = "par('v(xcore.top2p)-v(xcore.top2n)')"
-    for index, start in enumerate(starts):
-        lines.append(f".meas tran v2_{index} find {diff} at={at(start + 2.5):.4e}")
-    lines.append(f".meas tran step_before find {diff} at={at(step - 0.1):.4e}")
-    lines.append(f".meas tran step_decide find {diff} at={START + (step + 0.5) * bench.PERIOD:.4e}")
-    lines.append(f".meas tran step_after find {diff} at={at(step + 1.4):.4e}")
-    if hold:
-        lines.append(f".meas tran hold_start find {diff} at={at(last + 3):.4e}")
-        lines.append(f".meas tran hold_end find {diff} at={at(last + 8.5):.4e}")
+    for index in range(len(codes)):
+        lines.append(f".meas tran v2_{index} find {diff} at={at(bench.PHASES * (index + 2) + 0.5):.4e}")
+    lines.append(f".meas tran hold_start find {diff} at={at(last + 1):.4e}")
+    lines.append(f".meas tran hold_end find {diff} at={at(last + 6.5):.4e}")
+    lines.append(f".meas tran step_before find {diff} at={at(last + 6.9):.4e}")
+    lines.append(f".meas tran step_decide find {diff} at={START + (last + 7.5) * bench.PERIOD:.4e}")
+    lines.append(f".meas tran step_after find {diff} at={at(last + 8.6):.4e}")
     stage1 = "par('v(xcore.top1p)-v(xcore.top1n)')"
-    lines.append(f".meas tran s1_before find {stage1} at={at(7.9):.4e}")
-    lines.append(f".meas tran s1_decide find {stage1} at={START + 8.5 * bench.PERIOD:.4e}")
-    lines.append(f".meas tran s1_settled find {stage1} at={at(9.9):.4e}")
+    first = bench.PHASES
+    lines.append(f".meas tran s1_before find {stage1} at={at(first + 8) - 50e-12:.4e}")
+    lines.append(f".meas tran s1_decide find {stage1} at={START + (first + 8.5) * bench.PERIOD:.4e}")
+    lines.append(f".meas tran s1_settled find {stage1} at={at(first + 9) - 50e-12:.4e}")
     return "\n".join(text + lines + [".end", ""])
 
 
@@ -113,10 +107,10 @@ def _core():
             "* sequencer inputs, as loads\ncclk_load clk_int 0 2f\ncmp1_load cmp1 0 2f\ncmp2_load cmp2 0 2f\n")
 
 
-def gains(log, count, hold=True):
+def gains(log, count):
     """G for each integration of a run, and the run's other figures."""
     names = [f"v2_{index}" for index in range(count)] + ["step_before", "step_decide", "step_after", "s1_before", "s1_decide", "s1_settled"]
-    names += ["hold_start", "hold_end"] if hold else []
+    names += ["hold_start", "hold_end"]
     values = bench.measures(log, names)
     step = values["step_after"] - values["step_before"]
     if step <= 0:
@@ -130,10 +124,9 @@ def gains(log, count, hold=True):
         "alpha1": moved / (256 * bench.LSB),
         "settle2_lsb": abs(32 * (values["step_after"] - values["step_decide"]) / step),
     }
-    if hold:
-        # in stage-2 LSB, the step being 32 of them
-        figures["hold_lsb"] = abs(values["hold_end"] - values["hold_start"]) / step * 32
-        figures["hold_mv"] = abs(values["hold_end"] - values["hold_start"]) * 1e3
+    # in stage-2 LSB, the step being 32 of them
+    figures["hold_lsb"] = abs(values["hold_end"] - values["hold_start"]) / step * 32
+    figures["hold_mv"] = abs(values["hold_end"] - values["hold_start"]) * 1e3
     return gain, figures
 
 
@@ -149,8 +142,8 @@ def trim_search(corner, folder, label="trim"):
     """The code nearest G = 8: two codes, a straight line through them, then
     the predicted code and its neighbours. Returns (code, gains by code)."""
     probe = [16, 48]
-    logs = bench.run({f"{label}_probe": deck(corner, probe, hold=False, title=f"{label}: residue path at codes 16, 48")}, folder)
-    measured, _ = gains(logs[f"{label}_probe"], len(probe), hold=False)
+    logs = bench.run({f"{label}_probe": deck(corner, probe, title=f"{label}: residue path at codes 16, 48")}, folder)
+    measured, _ = gains(logs[f"{label}_probe"], len(probe))
     found = dict(zip(probe, measured))
     slope = (measured[1] - measured[0]) / (probe[1] - probe[0])
     if slope <= 0:
@@ -158,7 +151,7 @@ def trim_search(corner, folder, label="trim"):
     guess = int(round(probe[0] + (8 - measured[0]) / slope))
     guess = min(max(guess, 1), 62)
     near = [guess - 1, guess, guess + 1]
-    logs = bench.run({f"{label}_near": deck(corner, near, hold=False, title=f"{label}: residue path near code {guess}")}, folder)
-    measured, _ = gains(logs[f"{label}_near"], len(near), hold=False)
+    logs = bench.run({f"{label}_near": deck(corner, near, title=f"{label}: residue path near code {guess}")}, folder)
+    measured, _ = gains(logs[f"{label}_near"], len(near))
     found.update(zip(near, measured))
     return best_code(found)[0], found

@@ -1,0 +1,160 @@
+Design review
+=============
+
+The plan was reviewed twice against the specification, by reading and
+arithmetic, before it was built. The first review's fixes are in the plan
+and in this design. The second review's cases came after the first
+transistor-level build and were checked against it where a short simulation
+could show them.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 10 40 30 30
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 1
+     - serious
+     - With a poly resistor in the bias and 1 x 1 um MIM halves, the
+       mid-code gain spreads from about 5.7 (ss_cold) to 11.4 (ff_hot),
+       beyond a +-30% current DAC.
+     - The constant-gm reference's resistor is a switched capacitor of
+       stage-2 unit cells at 160 MHz, and the DAC spans +-20% in steps under
+       0.9%.
+     - gain bench at every corner (residue_gain, residue_gain_mid_code)
+   * - 2
+     - serious
+     - While stage 1 tracks, the amplifier's gates sit at vdd with its source
+       floating, and the pair would join the stage-2 top plates during the
+       stage-2 conversion.
+     - NMOS switches in series with both drains, on only during integration.
+     - gain bench hold figure at every corner (gain.hold_lsb); dc bench at
+       ff_hot
+   * - 3
+     - serious
+     - A move at 8.0 is compared at 8.5, and about 1 ns of logic and driver
+       delay at ss_cold leaves about 2 ns to settle.
+     - Settling is budgeted on half a period less the logic delay. The
+       stage-1 and stage-2 vref switches are wide LVT devices, because the
+       NMOS sees only vdd - vref of gate drive.
+     - gain bench settling figures at every corner (gain.settle_lsb for the
+       stage-1 MSB, gain.settle2_lsb for the stage-2 MSB); dc bench at
+       ss_cold
+   * - 4
+     - serious
+     - A sine is not uniform inside the coarse steps near its peaks, which
+       biases the gain estimate by 5 to 7%.
+     - Count a conversion only when its coarse code lies 96 LSB inside the
+       previous block's extremes.
+     - calibration row of the model bench (not built yet, listed in
+       signoff/pending)
+   * - 5
+     - serious
+     - With 1.6% DAC steps and a dead zone the loop visits a code outside the
+       gain row, and the row's verdict depends on where the record ends.
+     - DAC steps under 0.9%, sign-sign loop on blocks of 2^16 near the
+       target, and a figure that is the last conversion on a code outside
+       the row.
+     - gain bench max_step_pct; calibration row (not built yet)
+   * - 6
+     - serious
+     - A start-up bench that compares the current with its own final value
+       passes a reference stuck at zero.
+     - The bench judges the current against the design value of a second
+       copy started at its operating point.
+     - startup bench; the planted fault that drops the start-up device
+   * - 7
+     - serious
+     - The noise bench had no operating point, because the integrating
+       outputs have no DC path.
+     - Hold both drains at the middle of the window with 0 V sources, refer
+       their noise current through gm, weight by sinc^2 over the window and
+       add the precharge kT/C.
+     - noise bench, with its white-noise result against 4kT gamma / (gm t)
+   * - 8
+     - serious
+     - Flip-flops and clock gates on every 160 MHz edge put the logic near
+       290 uW, not 200.
+     - Logic budgeted at 300 uW, and the sequencer synthesized in the first
+       step so its power is known early.
+     - logic bench (logic.logic_power_uw); power row pending until the logic
+       is routed
+   * - 9
+     - serious
+     - About 650 devices at 160 MHz cost 38 to 85 s of one core per 100 ns,
+       so the first bench list held 2 to 5 core-hours.
+     - Time one conversion first and size every record from it; no ngspice
+       run over 12 conversions; at most 150 whole-converter conversions in
+       CI.
+     - sine bench conversion_s; the CI run time in the README
+   * - 10
+     - minor
+     - A gain error e gives 32e of DNL at each s6 boundary, so 1% costs 0.32
+       LSB.
+     - DNL budget of 0.5 LSB after calibration.
+     - dnl row (model, not built yet)
+   * - 11
+     - minor
+     - At -0.5 dBFS, 59 dB allows 599 uV rms in all.
+     - Budget corrected.
+     - sndr_stretch row (model, not built yet)
+   * - 12
+     - minor
+     - A calibration record of exactly 2^22 conversions that prints its
+       length when the loop never settles meets the limit.
+     - Run 2^22 + 2^18 conversions.
+     - calibration row (not built yet)
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 10 40 30 30
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Covered by
+   * - 1
+     - serious
+     - At ss_cold with tau = 0.75 ns, the first stage-1 move is still 16 LSB
+       short at its comparison. The redundancy hides it from the code, but
+       s6 takes the wrong sign in 3% of conversions and the gain estimate
+       reads 6% low.
+     - The stage-1 MSB move is held to about 1 LSB at its comparison. In
+       this design it leaves 0.42 LSB at ss_cold (residue-path run at
+       ss_cold). Each decision's settling error goes into the calibration
+       model when it is built.
+     - own row stage1_settling on gain.settle_lsb at every corner
+   * - 2
+     - serious
+     - An input that rests at one level between full-scale bursts fills the
+       s6 = -1 count with one D2s value, and the loop walks to code 63.
+     - A block is discarded unless the D2s histogram of each s6 sign is
+       flat. The loop is not built yet, so the rule stands in the design
+       note.
+     - pending (calibration loop not built)
+   * - 3
+     - serious
+     - After a spell of small signal no conversion lies 96 LSB inside the
+       range, the block never ends, and calibration stops until reset.
+     - The range is measured over a fixed number of all conversions and
+       each block restarts with the new range. Rule in the design note.
+     - pending (calibration loop not built)
+   * - 4
+     - serious
+     - A settled sign-sign loop with no dead zone keeps stepping out to a
+       code at +1.12% about 13% of the time, and the calibration figure can
+       still pass.
+     - A dead zone of about +-0.5% on the fine steps, and a record of at
+       least 16 fine blocks past 2^22 that fails if any of them uses a code
+       outside the gain row. Rule in the design note.
+     - pending (calibration loop not built)
