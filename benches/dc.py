@@ -29,7 +29,7 @@ def main():
         levels = [level(centres[0])] * converter.FILL + [level(centre) for centre in centres]
         decks[f"dc{run}"] = converter.deck(corner, conversions, converter.level_inputs(levels), code, f"dc{run}",
                                            f"dc run {run}: codes {centres}")
-    bench.run(decks, folder)
+    logs = bench.run(decks, folder)
 
     measured = []
     for run in range(RUNS):
@@ -38,6 +38,7 @@ def main():
     for centre, value in zip(CENTRES, measured):
         print(f"code_{centre} = {value}")
     print(f"trim_code = {code}")
+    print(f"conversion_s = {max(bench.cpu_seconds(log) for log in logs.values()) / conversions:.1f}")
     print(f"max_error_lsb = {codes.worst_error(measured, CENTRES):.3f}")
 
 

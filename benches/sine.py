@@ -33,7 +33,6 @@ def main():
         power.append(converter.analog_power(table, corner, converter.FILL, conversions))
     seconds = max(bench.cpu_seconds(log) for log in logs.values())
 
-    print("codes = " + " ".join(str(value) for value in record).replace(" ", ","), file=sys.stderr)
     print(f"trim_code = {code}")
     print(f"sndr_db = {spectrum.sndr_db(record, CYCLES):.3f}")
     print(f"sfdr_db = {spectrum.sfdr_db(record, CYCLES):.3f}")
