@@ -3,7 +3,7 @@
 COSIM := build/cosim/barley_cosim.so
 RTL := rtl/barley_sequencer.sv rtl/barley_cosim.v
 
-.PHONY: all cosim test pytest signoff clean
+.PHONY: all cosim test pytest signoff accuracy levels clean
 
 all: cosim
 
@@ -26,6 +26,14 @@ signoff: cosim
 	signoff run signoff/barley.toml
 
 test: cosim pytest signoff
+
+# simulator settings against a 20 ps step and reltol 1e-4 on the residue
+accuracy: cosim
+	signoff sim signoff/barley.toml accuracy --corner tt
+
+# the reference loop's settled levels for barley/reference.py
+levels:
+	signoff sim signoff/barley.toml levels --corner tt,ss_cold,ff_hot
 
 clean:
 	rm -rf build
