@@ -33,7 +33,7 @@ def main():
     print(f"gain_code63 = {found[63]:.4f}")
     steps = [abs(found[key + 1] / found[key] - 1) * 100 for key in range(63)]
     print(f"max_step_pct = {max(steps):.3f}")
-    print(f"hold_lsb = {max(extra['hold_lsb'] for extra in figures):.4f}")
+    print(f"hold_lsb = {max(extra['hold_lsb'] for extra in figures):.6f}")
     print(f"settle_lsb = {max(extra['settle_lsb'] for extra in figures):.3f}")
     print(f"settle2_lsb = {max(extra['settle2_lsb'] for extra in figures):.3f}")
     print(f"alpha1 = {figures[0]['alpha1']:.4f}")
