@@ -3,7 +3,7 @@
 COSIM := build/cosim/barley_cosim.so
 RTL := rtl/barley_sequencer.sv rtl/barley_cosim.v
 
-.PHONY: all cosim test pytest signoff accuracy levels clean
+.PHONY: all cosim test pytest signoff sine accuracy levels clean
 
 all: cosim
 
@@ -26,6 +26,12 @@ signoff: cosim
 	signoff run signoff/barley.toml
 
 test: cosim pytest signoff
+
+# one sine record at typical: its codes, then its figures
+sine: cosim
+	signoff sim signoff/barley.toml sine --corner tt --out build/sine > build/sine.log 2>&1 || (cat build/sine.log; exit 1)
+	tr '\n' ' ' < build/sine/spec/sine/tt/codes.txt; echo
+	cat build/sine/spec/sine/tt/command.log
 
 # simulator settings against a 20 ps step and reltol 1e-4 on the residue
 accuracy: cosim

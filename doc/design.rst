@@ -95,6 +95,80 @@ flip-flop. The sampling instant (rst_top) and the end of the precharge
 flip-flops. The code of the sample taken at 6.5 of conversion n is assembled
 at 7.0 of conversion n + 1 and registered at 8.0 with ``valid``.
 
+Blocks
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Design
+     - First-cut figures (schematic)
+   * - bootstrap
+     - Boot capacitor (190 fF MIM, four times the gate load) charged to vdd
+       while holding and placed between the input and the segments' gate
+       while tracking. The gate pull-down is cascoded because the gate
+       reaches vin + vdd.
+     - gate at vin + 1.47 V while tracking at tt
+   * - cdac1
+     - Each half has an NMOS sampling segment on the bootstrapped gate, an
+       LVT switch to vref and an NMOS switch to ground. The vref switch sees
+       only vdd - vref of gate drive, so it is wide (6.4 um for a 320 fF
+       half). Two NOR gates per flip keep the starting and the moved switch
+       from overlapping, and the drive enables wait 0.3 ns after track falls
+       for the segments to open.
+     - alpha1 0.96; the MSB move leaves 0.036 LSB (tt) and 0.36 LSB (ss_cold)
+       at its comparison
+   * - comparator
+     - StrongARM latch with an NMOS pair (3/0.15 um), evaluating while clk is
+       low and en is high, followed by inverters and a NOR set-reset latch.
+       The inverters give both latch nodes the same load, which removed about
+       0.5 mV of decision-dependent hysteresis.
+     - decision in 0.95 ns at ss_cold for 1 mV; about 210 fJ a decision at tt
+   * - residue_amp
+     - LVT pair 3/0.5 um, NMOS drain switches crossed for a non-inverting
+       gain, PMOS dumps that hold the drains at vdd until integration, PMOS
+       precharge (L = 0.5 um against leakage at ff_hot) and 150 fF MIM
+       integration capacitors.
+     - 85 to 120 uV rms input noise over the corners (noise bench); under
+       0.1 mV deviation from a line over the normal residue
+   * - current_dac
+     - Constant-gm loop of LVT 0.42/0.5 um devices with a switched capacitor
+       of 10 stage-2 unit cells, a non-overlap phase generator, and a
+       start-up device that turns off once the DAC bias line is up. The DAC
+       is I = Iunit * (88 + code) with the code bits switching the sink
+       drains, so a code change does not disturb the bias line.
+     - 48 uA at code 32 at tt; gain from 6.44 to 9.76 over the codes at tt
+   * - cdac2
+     - The same split switching as stage 1 with 1 x 1 um MIM halves, a NAND
+       and a NOR per flip, and an LVT vref switch of 2.2 um on the 85 fF MSB
+       half.
+     - the MSB move leaves 0.06 LSB at its comparison at ss_cold
+
+Benches and simulator settings
+------------------------------
+
+Every converter bench drives the input through 50 ohm a side, the clock
+through 50 ohm with 100 ps edges, the supply through 1 ohm and vref through
+10 ohm onto the core's 40 pF. The benches that need a current-DAC code find it
+first on the residue path alone: the gain at codes 16 and 48, a straight line
+through them, then the predicted code and its neighbours.
+
+The residue path (gain bench and the trim search) is the core without its
+sequencer, driven by bench sources at the sequencer's own timing: every
+conversion frame samples, makes six stage-1 moves and integrates, so the
+current DAC sees the same enable pattern as in the converter. Its switched
+capacitor is open at DC, so every converter run starts the reference loop at
+its settled levels with ``.ic``. Those levels are taken for each corner by
+``make levels`` and kept in ``barley/reference.py``.
+
+The transient runs use a 100 ps largest step and ngspice's default reltol of
+1e-3. ``make accuracy`` compares this with a 20 ps step and reltol 1e-4 on the
+residue path at tt: the gain at code 32 differs by 0.13% (8.263 against
+8.253) and the stage-1 settling figure by 0.004 LSB, for a third of the CPU
+time. One whole-converter conversion costs 20 to 24 s of one core at every
+corner (sine and dc benches in the CI run).
+
 Changes from the thesis
 -----------------------
 

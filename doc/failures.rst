@@ -21,3 +21,70 @@ Sequencer reset state
 The sequencer's own testbench found en2 low and rst2 high during reset, while
 every other control held its phase-0 value. Phase 0 is the state after reset,
 so both now reset to their phase-0 values (en2 high, rst2 low).
+
+Stage-1 vref switches too weak at ss_cold
+-----------------------------------------
+
+The first residue-path run at ss_cold left 22 LSB of the stage-1 MSB move at
+its comparison, against 0.1 LSB at tt. The NMOS switch to vref sees only
+vdd - vref = 0.91 V of gate drive with its source at 0.8 V. A 1.9 um LVT
+device measured 3.4 kohm at ss_cold (1.25 kohm at tt), a regular device over
+20 kohm. The vref switches are now LVT devices of 0.4 um per 20 fF cell
+(6.4 um on the MSB half) in stage 1 and 2.2 um on the 85 fF stage-2 MSB half.
+The MSB move now leaves 0.37 LSB at ss_cold and the stage-2 MSB 0.06 LSB.
+
+Residue amplifier compression
+-----------------------------
+
+At the plan's gm/Id of about 13 the pair compressed the gain by 6.6% (tt)
+and 8.9% (ss_cold) at an 85 mV residue, which a corrected stage-1 decision
+error can reach. The pair now runs near gm/Id = 10 at tt (LVT, 3/0.5 um,
+about 48 uA of tail), which keeps the compression under 4% there.
+
+Comparator hysteresis
+---------------------
+
+With the StrongARM's latch nodes wired straight into a NAND set-reset latch,
+a 0.5 mV input failed after an opposite decision at tt, because the latch's
+input load depended on the decision it held. An inverter on each latch node
+gives both sides the same load, and 0.25 mV now resolves after a 5 mV
+opposite decision.
+
+Current DAC that did not track the amplifier
+--------------------------------------------
+
+The first reference loop used a regular NMOS at gm/Id 15 while the pair is
+LVT at gm/Id 10, so the DAC gave 41 uA at every corner while the amplifier
+needed 44 to 71 uA. The loop's gm devices are now LVT at the pair's length
+and current density, and the gain at code 32 spreads from -11% (ss_cold) to
++16% (ff_hot), inside the DAC's span.
+
+Reference loop instability and slow settling
+--------------------------------------------
+
+With only a filter on the switched-capacitor node the loop oscillated,
+because the filter shorts the resistor at high frequency where the loop gain
+is about 4. A capacitor on the PMOS gate now sets the dominant pole. The
+first loop also took several hundred ns to settle from a generic start, and
+with large filter and bias capacitors the DAC current during an enable pulse
+depended on how long ago the previous one was. The residue path then showed
+the gain rising with time instead of with the code. The filters are now
+smaller, each corner's converter runs start the loop at its own settled
+levels, and the residue path runs the sequencer's timing with a warm-up
+frame, so its gain curve is smooth.
+
+Code changes that disturbed the DAC bias
+----------------------------------------
+
+The first DAC switched each bit's sink gate between the bias line and
+ground. Every code change pulled charge off the bias line and gave gain dips
+of 3.6% at codes 8, 24, 40 and 56. The bits now switch the sink drains and the
+gates stay on the bias line.
+
+Time step of the residue-path runs
+----------------------------------
+
+A keyword argument for the transient's time step was shadowed by a local
+variable in the residue-path deck, so its runs went out with ``.tran 115``,
+a 115 s step, and ngspice chose its own largest step. The gain and accuracy
+runs of that build were discarded. The argument is now ``timestep``.

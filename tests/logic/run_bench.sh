@@ -2,14 +2,7 @@
 # Self-checking sequencer testbench under Icarus; NETLIST=file runs it on a gate-level netlist
 set -euo pipefail
 
-here=$(cd "$(dirname "$0")" && pwd)
-root=$(cd "$here/../.." && pwd)
-work=${WORK:-$root/build/logic}
-mkdir -p "$work"
-
-for tool in iverilog vvp; do
-  command -v "$tool" > /dev/null || { echo "error: $tool not found" >&2; exit 2; }
-done
+source "$(dirname "$0")/icarus.sh"
 
 # design under test
 if [[ -n "${NETLIST:-}" ]]; then

@@ -2,14 +2,7 @@
 # Reset test of the sequencer under Icarus
 set -euo pipefail
 
-here=$(cd "$(dirname "$0")" && pwd)
-root=$(cd "$here/../.." && pwd)
-work=${WORK:-$root/build/logic}
-mkdir -p "$work"
-
-for tool in iverilog vvp; do
-  command -v "$tool" > /dev/null || { echo "error: $tool not found" >&2; exit 2; }
-done
+source "$(dirname "$0")/icarus.sh"
 
 iverilog -g2012 -o "$work/reset_test.vvp" "$here/reset_test.sv" "$root/rtl/barley_sequencer.sv"
 vvp -n "$work/reset_test.vvp" > "$work/reset_test.log"
