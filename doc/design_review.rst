@@ -130,8 +130,9 @@ Second review
        s6 takes the wrong sign in 3% of conversions and the gain estimate
        reads 6% low.
      - The stage-1 MSB move is held to about 1 LSB at its comparison. In
-       this design it leaves 0.36 LSB at ss_cold (gain bench). Each decision's settling error goes into the calibration
-       model when it is built.
+       this design it leaves 0.36 LSB at ss_cold (gain bench). Each
+       decision's settling error goes into the calibration model when it
+       is built.
      - own row stage1_settling on gain.settle_lsb at every corner
    * - 2
      - serious
