@@ -88,3 +88,13 @@ A keyword argument for the transient's time step was shadowed by a local
 variable in the residue-path deck, so its runs went out with ``.tran 115``,
 a 115 s step, and ngspice chose its own largest step. The gain and accuracy
 runs of that build were discarded. The argument is now ``timestep``.
+
+Current-DAC gain step above 0.9%
+--------------------------------
+
+With I = Iunit * (88 + code) and the gain near I^0.74, the step from code 0
+to 1 is 0.96 to 0.99% over the corners (gain bench), above the plan's 0.9%.
+One attempt raised the base to 100 units and cut the bias copy to 0.9 of the
+loop current. The gain at code 32 then rose by about 5% instead of holding,
+ff_hot's best code fell to 1 (gain 7.92 at code 0) and its largest step grew
+to 1.22%, so the change was taken back. The step stays on the pending list.
