@@ -126,7 +126,6 @@ def gains(log, count):
     }
     # in stage-2 LSB, the step being 32 of them
     figures["hold_lsb"] = abs(values["hold_end"] - values["hold_start"]) / step * 32
-    figures["hold_mv"] = abs(values["hold_end"] - values["hold_start"]) * 1e3
     return gain, figures
 
 
