@@ -24,7 +24,7 @@ and the sequencer is synthesizable SystemVerilog that runs inside ngspice throug
 
 ## Results
 
-Every figure below comes from one whole `signoff run signoff/barley.toml` (the CI run, 17 minutes on 8 cores for the whole of `.ci/run`),
+Every figure below comes from one whole `signoff run signoff/barley.toml` (the CI run; the whole of `.ci/run` took 17 and 25 minutes in two runs on 8 cores),
 named by its bench, on the schematics: the analog blocks as transistors with junction areas and estimated wire
 loads, the sequencer as RTL in d_cosim. Nothing here is extracted from layout, and there is no model yet.
 
