@@ -5,19 +5,18 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from barley import bench, reference  # noqa: E402
+from barley import bench, reference, residue  # noqa: E402
 
 SETTLE = 3e-6
 
 
 def deck(corner):
-    at = lambda phase: 1e-9 + phase * bench.PERIOD + corner.logic_delay
+    at = lambda phase: residue.edge(phase, corner)
     windows = []
     conversion = 0
     while at(bench.PHASES * conversion + 16) < SETTLE:
         windows.append((at(bench.PHASES * conversion + 13), at(bench.PHASES * conversion + 16)))
         conversion += 1
-    probes = " ".join(f"v(xdac.{node})" for node in reference.NODES)
     return "\n".join([
         "current DAC reference levels",
         f'.include "{corner.header}"',
@@ -41,7 +40,6 @@ def main():
     log = bench.run({"levels": deck(corner)}, corner.folder)["levels"]
     values = bench.measures(log, list(reference.NODES))
     values["loop_p"] -= corner.vdd
-    print(f"levels_{corner.name} = 0")
     for node in reference.NODES:
         print(f"{node} = {values[node]:.4f}")
 
