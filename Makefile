@@ -3,7 +3,7 @@
 COSIM := build/cosim/barley_cosim.so
 RTL := rtl/barley_sequencer.sv rtl/barley_cosim.v
 
-.PHONY: all cosim test pytest signoff sine accuracy levels clean
+.PHONY: all cosim test pytest signoff sine accuracy clean
 
 all: cosim
 
@@ -27,19 +27,21 @@ signoff: cosim
 
 test: cosim pytest signoff
 
-# one sine record at typical: its codes, then its figures
+# One sine record at typical: its codes, then its figures. signoff sim exits
+# non-zero while a row of the sine bench (power) has no figure, so its verdict
+# is printed, and the target fails only when the bench printed no SNDR.
+SINE := build/sine/spec/sine/tt
 sine: cosim
-	signoff sim signoff/barley.toml sine --corner tt --out build/sine > build/sine.log 2>&1 || (cat build/sine.log; exit 1)
-	tr '\n' ' ' < build/sine/spec/sine/tt/codes.txt; echo
-	cat build/sine/spec/sine/tt/command.log
+	rm -rf build/sine
+	-signoff sim signoff/barley.toml sine --corner tt --out build/sine > build/sine.log 2>&1
+	@test -s $(SINE)/codes.txt && grep -q '^sndr_db = ' $(SINE)/command.log || (cat build/sine.log; exit 1)
+	tr '\n' ' ' < $(SINE)/codes.txt; echo
+	cat $(SINE)/command.log
+	grep '^row ' build/sine.log || true
 
 # simulator settings against a 20 ps step and reltol 1e-4 on the residue
 accuracy: cosim
 	signoff sim signoff/barley.toml accuracy --corner tt
-
-# the reference loop's settled levels for barley/reference.py
-levels:
-	signoff sim signoff/barley.toml levels --corner tt,ss_cold,ff_hot
 
 clean:
 	rm -rf build

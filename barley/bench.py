@@ -24,6 +24,9 @@ TSTEP = "100p"
 # through the output buffer), by process corner.
 LOGIC_DELAY = {"tt": 0.5e-9, "ss": 0.9e-9, "ff": 0.35e-9, "sf": 0.7e-9, "fs": 0.7e-9}
 
+# first rising clock edge of the residue-path and reference runs
+START = 1e-9
+
 BUS_FLIPS1 = [f"up1_{bit}" for bit in range(5, -1, -1)] + [f"dn1_{bit}" for bit in range(5, -1, -1)]
 BUS_FLIPS2 = [f"up2_{bit}" for bit in range(5, -1, -1)] + [f"dn2_{bit}" for bit in range(5, -1, -1)]
 
@@ -42,6 +45,11 @@ class Corner:
     @property
     def logic_delay(self):
         return LOGIC_DELAY[self.process]
+
+
+def edge(number, corner):
+    """Time of a control change: clock edge number after START plus the flip-flop delay."""
+    return START + number * PERIOD + corner.logic_delay
 
 
 def corner_from_environment():

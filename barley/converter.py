@@ -34,6 +34,11 @@ def sine_inputs(amplitude, cycles, points, first, phase=0.3):
             f"vinn vinn_s 0 sin({COMMON} {-amplitude / 2:.6g} {frequency:.8g} 0 0 {degrees:.6f})\nrinn vinn_s vinn 50\n")
 
 
+def centre_level(code):
+    """The differential input at the centre of a code."""
+    return (code - 511.5) * bench.LSB
+
+
 def level_inputs(levels):
     """Differential DC levels, one a conversion, each moved 0.5 period after the
     previous sampling instant with a 1 ns edge."""
@@ -48,7 +53,7 @@ def level_inputs(levels):
     return bench.pwl_source("inp", "vinp", points_p) + bench.pwl_source("inn", "vinn", points_n)
 
 
-def deck(corner, conversions, inputs, code, name, title, supply_points=None):
+def deck(corner, conversions, inputs, code, levels, name, title, supply_points=None):
     text = [bench.deck_head(corner, title), bench.supplies(corner, supply_points), bench.clock(corner, START), inputs]
     text.append(bench.pwl_source("rst_n", "rst_n", [(0, 0), (RESET, 0), (RESET + 100e-12, corner.vdd)]))
     text.append(bench.level_source("cal_en", "cal_en", 0))
@@ -57,7 +62,7 @@ def deck(corner, conversions, inputs, code, name, title, supply_points=None):
     cal = " ".join(f"cal_code{bit}" for bit in range(5, -1, -1))
     inits = " ".join(f"cal_init{bit}" for bit in range(5, -1, -1))
     text.append(f"xadc vinp vinn vref clk rst_n cal_en {inits} {outputs} valid {cal} vdd 0 adc_core")
-    text.append(reference.initial_conditions("xadc.xanalog.xdac", corner.name))
+    text.append(reference.initial_conditions("xadc.xanalog.xdac", levels))
     text.append("* next stage on the outputs")
     text += [f"cload{name} {name} 0 5f" for name in ["valid", *outputs.split(), *cal.split()]]
     stop = stop_time(conversions)

@@ -1,28 +1,48 @@
-"""Starting levels of the current DAC's constant-gm loop for the converter benches.
+"""Settled levels of the current DAC's constant-gm loop, found in each bench's own run.
 
 The loop's resistor is a switched capacitor, which is open at DC, so an
-operating point cannot find the loop's bias. The converter benches start the
-loop at its settled levels with .ic, taken for each corner from a 3 us run of
-the block at the sequencer's timing (benches/reference_levels.py), so it
-needs no settling time of its own. The start-up from a supply ramp is the
-startup bench's job.
+operating point cannot find the loop's bias. Each bench that needs the loop
+first runs the DAC alone from a supply ramp at the sequencer's enable timing,
+and starts its own runs from the levels that run settles to.
 """
 
+from . import bench
+
 NODES = ("loop_n", "loop_p", "sc_node", "bias")
-
-# Copied from the output of `make levels` (benches/reference_levels.py); volts,
-# loop_p below vdd. benches/startup.sp starts its held copy at the tt levels.
-LEVELS = {
-    "tt": {"loop_n": 0.6762, "loop_p": -1.0798, "sc_node": 0.0944, "bias": 0.6504},
-    "ss_cold": {"loop_n": 0.7537, "loop_p": -1.2067, "sc_node": 0.0851, "bias": 0.7252},
-    "ff_hot": {"loop_n": 0.5790, "loop_p": -0.8944, "sc_node": 0.1030, "bias": 0.5575},
-}
+RAMP = 1e-6
+SETTLE = 4e-6
+AVERAGE = 200e-9
 
 
-def initial_conditions(instance, corner):
-    """An .ic line for the loop of the current DAC at this instance path."""
-    if corner not in LEVELS:
-        raise KeyError(f"no reference levels for corner {corner}; run benches/reference_levels.py there")
-    levels = LEVELS[corner]
-    values = {node: f"{{vdd{levels[node]:+.4f}}}" if node == "loop_p" else f"{levels[node]:.4f}" for node in NODES}
-    return ".ic " + " ".join(f"v({instance}.{node})={value}" for node, value in values.items())
+def deck(corner, code=32):
+    windows = []
+    conversion = 0
+    while bench.edge(bench.PHASES * conversion + 16, corner) < SETTLE:
+        windows.append((bench.edge(bench.PHASES * conversion + 13, corner), bench.edge(bench.PHASES * conversion + 16, corner)))
+        conversion += 1
+    return "\n".join([
+        "current DAC reference levels from a supply ramp",
+        f'.include "{corner.header}"',
+        f'.include "{corner.netlist}"',
+        bench.supplies(corner, [(0.0, 0.0), (RAMP, corner.vdd)]),
+        bench.clock(corner, bench.START),
+        bench.pulse_source("en", "en", windows, corner),
+        bench.code_sources(code, corner, "code"),
+        "xdac clk code5 code4 code3 code2 code1 code0 en tail vdd 0 current_dac",
+        "* amplifier's common source, estimated",
+        "vtail tail_s 0 0.6",
+        "rtail tail_s tail 2k",
+        f".tran {bench.TSTEP} {SETTLE:.3e}",
+        *(f".meas tran {node} avg v(xdac.{node}) from={SETTLE - AVERAGE:.3e} to={SETTLE:.3e}" for node in NODES),
+        ".end", ""])
+
+
+def settle(corner, folder):
+    """Run the DAC alone at this corner and return its loop's settled levels."""
+    log = bench.run({"reference": deck(corner)}, folder)["reference"]
+    return bench.measures(log, list(NODES))
+
+
+def initial_conditions(instance, levels):
+    """An .ic line that starts the loop of the current DAC at this instance path at its levels."""
+    return ".ic " + " ".join(f"v({instance}.{node})={levels[node]:.4f}" for node in NODES)

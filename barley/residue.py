@@ -2,11 +2,12 @@
 stage-2 array, driven by the bench in place of the sequencer, with the
 sequencer's own timing.
 
-Each conversion frame samples an input 16 LSB below mid-scale and makes six
-stage-1 moves that add up to zero, so every integration sees a residue of
--16 LSB. The interstage gain seen by the codes is then G = 16 * V2 / dV32,
-where V2 is the stage-2 top-plate differential after an integration and dV32
-the step of the stage-2 32-unit capacitor. The arrays are symmetric and the
+Each conversion frame samples an input and makes six stage-1 moves that add
+up to zero, so the integration sees the input itself as its residue: -16 LSB
+unless a bench asks for others. The interstage gain seen by the codes is then
+G = 16 * V2 / dV32, where V2 is the stage-2 top-plate differential after an
+integration and dV32 the step of the stage-2 32-unit capacitor, and the
+stage-2 result is D2s = 32 * V2 / dV32 LSB. The arrays are symmetric and the
 run has no mismatch, so there is no offset term. The first frame warms the
 current DAC up to its periodic state and is not used.
 """
@@ -16,27 +17,35 @@ import numpy as np
 from . import bench, reference
 from .spectrum import RecordError
 
-START = 1e-9
+START = bench.START
+GAIN_RESIDUE = -16
 # stage-1 moves: (phase, flip); up5 then dn4 .. dn0 sum to zero
 MOVES = [(8, "up1_5"), (9, "dn1_4"), (10, "dn1_3"), (11, "dn1_2"), (12, "dn1_1"), (13, "dn1_0")]
 
 
-def edge(number, corner):
-    """Time of a control change: the clock edge plus the flip-flop delay."""
-    return START + number * bench.PERIOD + corner.logic_delay
+edge = bench.edge
 
 
-def deck(corner, codes, title="residue path", timestep=bench.TSTEP, options=""):
+def deck(corner, codes, levels, title="residue path", timestep=bench.TSTEP, options="", residues=None):
     """One run: a warm-up frame, one frame per current-DAC code, and a last
-    frame for the hold figure and the stage-2 step."""
+    frame for the hold figure and the stage-2 step. residues gives each code
+    frame's residue in LSB; the warm-up and last frames repeat its ends."""
     frames = len(codes) + 1
     last = bench.PHASES * frames
     at = lambda number: edge(number, corner)
     text = [bench.deck_head(corner, title), bench.supplies(corner), bench.clock(corner, START)]
 
-    # input 16 LSB below mid-scale
-    text.append(bench.level_source("inp", "vinp", 0.9 - 8 * bench.LSB))
-    text.append(bench.level_source("inn", "vinn", 0.9 + 8 * bench.LSB))
+    # input of each frame, changed at its phase 0 while the segments are open
+    residues = list(residues) if residues is not None else [GAIN_RESIDUE] * len(codes)
+    if len(residues) != len(codes):
+        raise ValueError(f"{len(residues)} residues for {len(codes)} codes")
+    plan = [residues[0]] + residues + [residues[-1]]
+    for name, node, sign in (("inp", "vinp", 1), ("inn", "vinn", -1)):
+        points = [(0.0, 0.9 + sign * plan[0] * bench.LSB / 2)]
+        for frame, residue in enumerate(plan[1:], start=1):
+            when = START + bench.PHASES * frame * bench.PERIOD
+            points += [(when, points[-1][1]), (when + 1e-9, 0.9 + sign * residue * bench.LSB / 2)]
+        text.append(bench.pwl_source(name, node, points))
 
     # stage 1: sample, then the six moves, in every frame
     origins = [bench.PHASES * frame for frame in range(frames + 1)]
@@ -71,7 +80,7 @@ def deck(corner, codes, title="residue path", timestep=bench.TSTEP, options=""):
         text.append(bench.pwl_source(f"code{bit}", f"cal_code{bit}", points))
 
     text.append(_core())
-    text.append(reference.initial_conditions("xcore.xdac", corner.name))
+    text.append(reference.initial_conditions("xcore.xdac", levels))
     stop = at(last + 8.8)
     lines = [f".options {options}"] * bool(options) + [f".tran {timestep} {stop:.4e}"]
     diff = "par('v(xcore.top2p)-v(xcore.top2n)')"
@@ -137,11 +146,12 @@ def best_code(gain_by_code):
     return codes[index], 100 * errors[index]
 
 
-def trim_search(corner, folder, label="trim"):
+def trim_search(corner, folder, levels, label="trim"):
     """The code nearest G = 8: two codes, a straight line through them, then
-    the predicted code and its neighbours. Returns (code, gains by code)."""
+    the predicted code and its neighbours. Returns (code, gains by code, the
+    second run's settling and hold figures)."""
     probe = [16, 48]
-    logs = bench.run({f"{label}_probe": deck(corner, probe, title=f"{label}: residue path at codes 16, 48")}, folder)
+    logs = bench.run({f"{label}_probe": deck(corner, probe, levels, title=f"{label}: residue path at codes 16, 48")}, folder)
     measured, _ = gains(logs[f"{label}_probe"], len(probe))
     found = dict(zip(probe, measured))
     slope = (measured[1] - measured[0]) / (probe[1] - probe[0])
@@ -150,7 +160,17 @@ def trim_search(corner, folder, label="trim"):
     guess = int(round(probe[0] + (8 - measured[0]) / slope))
     guess = min(max(guess, 1), 62)
     near = [guess - 1, guess, guess + 1]
-    logs = bench.run({f"{label}_near": deck(corner, near, title=f"{label}: residue path near code {guess}")}, folder)
-    measured, _ = gains(logs[f"{label}_near"], len(near))
+    logs = bench.run({f"{label}_near": deck(corner, near, levels, title=f"{label}: residue path near code {guess}")}, folder)
+    measured, figures = gains(logs[f"{label}_near"], len(near))
     found.update(zip(near, measured))
-    return best_code(found)[0], found
+    return best_code(found)[0], found, figures
+
+
+def stage2_results(log, count):
+    """D2s in LSB for each integration of a run, with the sign of its residue.
+
+    gains() reads G = 16 V2 / dV32 for the -16 LSB residue, and D2s is
+    32 V2 / dV32 with the opposite sign, so D2s = -2 G.
+    """
+    gain, _ = gains(log, count)
+    return -2 * gain

@@ -5,16 +5,17 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from barley import bench, residue  # noqa: E402
+from barley import bench, reference, residue  # noqa: E402
 
 CODES = [32, 32]
 
 
 def main():
     corner = bench.corner_from_environment()
+    loop = reference.settle(corner, corner.folder)
     decks = {
-        "usual": residue.deck(corner, CODES, title=f"residue path, step {bench.TSTEP}, default reltol"),
-        "fine": residue.deck(corner, CODES, title="residue path, step 20p, reltol 1e-4", timestep="20p", options="reltol=1e-4"),
+        "usual": residue.deck(corner, CODES, loop, title=f"residue path, step {bench.TSTEP}, default reltol"),
+        "fine": residue.deck(corner, CODES, loop, title="residue path, step 20p, reltol 1e-4", timestep="20p", options="reltol=1e-4"),
     }
     logs = bench.run(decks, corner.folder)
     found = {name: residue.gains(logs[name], len(CODES)) for name in decks}

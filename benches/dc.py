@@ -5,29 +5,26 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from barley import bench, codes, converter, residue  # noqa: E402
+from barley import bench, reference, codes, converter, residue  # noqa: E402
 
 # -0.75 V to +0.75 V, with 511 and 512 beside the major transition
 CENTRES = [32, 192, 352, 511, 512, 672, 832, 992]
 RUNS = 2
 
 
-def level(code):
-    return (code - 511.5) * bench.LSB
-
-
 def main():
     corner = bench.corner_from_environment()
     folder = corner.folder
-    code, _ = residue.trim_search(corner, folder)
+    loop = reference.settle(corner, folder)
+    code, _, _ = residue.trim_search(corner, folder, loop)
 
     per_run = len(CENTRES) // RUNS
     conversions = converter.FILL + per_run
     decks = {}
     for run in range(RUNS):
         centres = CENTRES[run * per_run:(run + 1) * per_run]
-        levels = [level(centres[0])] * converter.FILL + [level(centre) for centre in centres]
-        decks[f"dc{run}"] = converter.deck(corner, conversions, converter.level_inputs(levels), code, f"dc{run}",
+        levels = [converter.centre_level(centres[0])] * converter.FILL + [converter.centre_level(centre) for centre in centres]
+        decks[f"dc{run}"] = converter.deck(corner, conversions, converter.level_inputs(levels), code, loop, f"dc{run}",
                                            f"dc run {run}: codes {centres}")
     logs = bench.run(decks, folder)
 

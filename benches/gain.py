@@ -5,7 +5,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from barley import bench, residue  # noqa: E402
+from barley import bench, reference, residue  # noqa: E402
 
 RUNS = 4
 
@@ -13,8 +13,9 @@ RUNS = 4
 def main():
     corner = bench.corner_from_environment()
     folder = corner.folder
+    loop = reference.settle(corner, folder)
     per_run = 64 // RUNS
-    decks = {f"gain{run}": residue.deck(corner, list(range(run * per_run, (run + 1) * per_run)),
+    decks = {f"gain{run}": residue.deck(corner, list(range(run * per_run, (run + 1) * per_run)), loop,
                                         title=f"gain: residue path at codes {run * per_run} to {(run + 1) * per_run - 1}")
              for run in range(RUNS)}
     logs = bench.run(decks, folder)

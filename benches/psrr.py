@@ -6,7 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from barley import bench, codes, converter, residue  # noqa: E402
+from barley import bench, reference, codes, converter, residue  # noqa: E402
 
 RIPPLE, RIPPLE_PERIOD, EDGE = 0.05, 400e-9, 1e-9
 RUNS, PER_RUN, QUIET = 2, 8, 4
@@ -28,17 +28,18 @@ def ripple(corner, offset, stop):
 def main():
     corner = bench.corner_from_environment()
     folder = corner.folder
-    code, _ = residue.trim_search(corner, folder)
+    loop = reference.settle(corner, folder)
+    code, _, _ = residue.trim_search(corner, folder, loop)
     mid = [0.5 * bench.LSB]
 
     decks = {}
     conversions = converter.FILL + PER_RUN
     for run in range(RUNS):
         offset = (run * PER_RUN - converter.FILL) * bench.CONVERSION
-        decks[f"psrr{run}"] = converter.deck(corner, conversions, converter.level_inputs(mid), code, f"psrr{run}",
+        decks[f"psrr{run}"] = converter.deck(corner, conversions, converter.level_inputs(mid), code, loop, f"psrr{run}",
                                              f"psrr run {run}", ripple(corner, offset, converter.stop_time(conversions)))
     quiet = converter.FILL + QUIET
-    decks["quiet"] = converter.deck(corner, quiet, converter.level_inputs(mid), code, "quiet", "psrr quiet run")
+    decks["quiet"] = converter.deck(corner, quiet, converter.level_inputs(mid), code, loop, "quiet", "psrr quiet run")
     bench.run(decks, folder)
 
     disturbed = []

@@ -5,7 +5,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from barley import bench, converter, residue, spectrum  # noqa: E402
+from barley import bench, reference, converter, residue, spectrum  # noqa: E402
 
 POINTS, CYCLES, RUNS = 32, 15, 4
 AMPLITUDE = 0.8 * 10 ** (-0.5 / 20)
@@ -14,7 +14,8 @@ AMPLITUDE = 0.8 * 10 ** (-0.5 / 20)
 def main():
     corner = bench.corner_from_environment()
     folder = corner.folder
-    code, _ = residue.trim_search(corner, folder)
+    loop = reference.settle(corner, folder)
+    code, _, _ = residue.trim_search(corner, folder, loop)
 
     # four runs of 8 samples, each with its own fill
     per_run = POINTS // RUNS
@@ -22,7 +23,7 @@ def main():
     decks = {}
     for run in range(RUNS):
         inputs = converter.sine_inputs(AMPLITUDE, CYCLES, POINTS, run * per_run - converter.FILL)
-        decks[f"sine{run}"] = converter.deck(corner, conversions, inputs, code, f"sine{run}",
+        decks[f"sine{run}"] = converter.deck(corner, conversions, inputs, code, loop, f"sine{run}",
                                              f"sine run {run}: samples {run * per_run} to {run * per_run + per_run - 1}")
     logs = bench.run(decks, folder)
 
