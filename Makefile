@@ -2,8 +2,11 @@
 
 COSIM := build/cosim/barley_cosim.so
 RTL := rtl/barley_sequencer.sv rtl/barley_cosim.v
+LAYOUT_CELLS := residue_amp
+# a python with the klayout module
+PYTHON_EXE ?= python3
 
-.PHONY: all cosim test pytest signoff sine accuracy clean
+.PHONY: all cosim layout layout-png test pytest signoff sine accuracy clean
 
 all: cosim
 
@@ -19,11 +22,30 @@ $(COSIM): $(RTL)
 	printf '/* Generated code: do not edit. */\nVL_DATA(16,din,10,0)\n' | cmp - build/cosim/barley_cosim_obj_dir/inputs.h
 	test -f $(COSIM)
 
+# drawn blocks
+layout:
+	$(PYTHON_EXE) layout/draw.py build/layout $(LAYOUT_CELLS)
+
+# pictures of the drawn blocks
+layout-png: layout
+	for cell in $(LAYOUT_CELLS); do $(PYTHON_EXE) layout/render.py build/layout/$$cell.gds build/layout/$$cell.png 1600 || exit 1; done
+
 pytest:
 	python3 -m pytest -q tests
 
-signoff: cosim
-	signoff run signoff/barley.toml
+# Every configuration in signoff/, run side by side, each into its own log;
+# the logs are printed in turn and any SIGNOFF FAIL or ERROR fails the target.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+signoff: cosim layout
+	mkdir -p build/logs
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  (signoff run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status) & \
+	done; wait
+	status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); cat build/logs/$$name.log; \
+	  test "$$(cat build/logs/$$name.status)" = 0 || status=1; \
+	done; exit $$status
 
 test: cosim pytest signoff
 
@@ -31,7 +53,7 @@ test: cosim pytest signoff
 # non-zero while a row of the sine bench (power) has no figure, so its verdict
 # is printed, and the target fails only when the bench printed no SNDR.
 SINE := build/sine/spec/sine/tt
-sine: cosim
+sine: cosim layout
 	rm -rf build/sine
 	-signoff sim signoff/barley.toml sine --corner tt --out build/sine > build/sine.log 2>&1
 	@test -s $(SINE)/codes.txt && grep -q '^sndr_db = ' $(SINE)/command.log || (cat build/sine.log; exit 1)
@@ -40,7 +62,7 @@ sine: cosim
 	grep '^row ' build/sine.log || true
 
 # simulator settings against a 20 ps step and reltol 1e-4 on the residue
-accuracy: cosim
+accuracy: cosim layout
 	signoff sim signoff/barley.toml accuracy --corner tt
 
 clean:

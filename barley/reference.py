@@ -10,7 +10,7 @@ from . import bench
 
 NODES = ("loop_n", "loop_p", "sc_node", "bias")
 RAMP = 1e-6
-SETTLE = 4e-6
+SETTLE = 3e-6
 AVERAGE = 200e-9
 
 

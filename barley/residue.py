@@ -146,20 +146,23 @@ def best_code(gain_by_code):
     return codes[index], 100 * errors[index]
 
 
-def trim_search(corner, folder, levels, label="trim"):
-    """The code nearest G = 8: two codes, a straight line through them, then
-    the predicted code and its neighbours. Returns (code, gains by code, the
-    second run's settling and hold figures)."""
-    probe = [16, 48]
-    logs = bench.run({f"{label}_probe": deck(corner, probe, levels, title=f"{label}: residue path at codes 16, 48")}, folder)
+def predicted_code(corner, folder, levels, label="trim"):
+    """The code nearest G = 8 from one run at codes 8, 32 and 56 and a parabola
+    through them. Returns (code, gains by code)."""
+    probe = [8, 32, 56]
+    logs = bench.run({f"{label}_probe": deck(corner, probe, levels, title=f"{label}: residue path at codes 8, 32, 56")}, folder)
     measured, _ = gains(logs[f"{label}_probe"], len(probe))
-    found = dict(zip(probe, measured))
-    slope = (measured[1] - measured[0]) / (probe[1] - probe[0])
-    if slope <= 0:
-        raise RecordError(f"the gain does not rise with the code ({measured[0]:.3f} at 16, {measured[1]:.3f} at 48)")
-    guess = int(round(probe[0] + (8 - measured[0]) / slope))
-    guess = min(max(guess, 1), 62)
-    near = [guess - 1, guess, guess + 1]
+    if not measured[0] < measured[1] < measured[2]:
+        raise RecordError("the gain does not rise with the code: " + ", ".join(f"{g:.3f} at {c}" for c, g in zip(probe, measured)))
+    curve = np.polyval(np.polyfit(probe, measured, 2), np.arange(64))
+    return int(np.argmin(np.abs(curve - 8))), dict(zip(probe, measured))
+
+
+def trim_search(corner, folder, levels, label="trim"):
+    """The code nearest G = 8: the predicted code and its neighbours, measured.
+    Returns (code, gains by code, the second run's settling and hold figures)."""
+    guess, found = predicted_code(corner, folder, levels, label)
+    near = [code for code in (guess - 1, guess, guess + 1) if 0 <= code <= 63]
     logs = bench.run({f"{label}_near": deck(corner, near, levels, title=f"{label}: residue path near code {guess}")}, folder)
     measured, figures = gains(logs[f"{label}_near"], len(near))
     found.update(zip(near, measured))

@@ -18,8 +18,8 @@ from barley import bench  # noqa: E402
 WINDOW = 12.5e-9
 # Output capacitance a side (integration MIM, stage-2 array, junctions and
 # wire) and the voltage gain that gives G = 8 with the arrays' attenuations.
-OUTPUT_FARAD = 0.525e-12
-VOLTAGE_GAIN = 6.1
+OUTPUT_FARAD = 0.916e-12
+VOLTAGE_GAIN = 3.50
 GM_TARGET = VOLTAGE_GAIN * OUTPUT_FARAD / WINDOW
 
 

@@ -15,7 +15,7 @@ def main():
     corner = bench.corner_from_environment()
     folder = corner.folder
     loop = reference.settle(corner, folder)
-    code, _, _ = residue.trim_search(corner, folder, loop)
+    code, _ = residue.predicted_code(corner, folder, loop)
 
     # four runs of 8 samples, each with its own fill
     per_run = POINTS // RUNS

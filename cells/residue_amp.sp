@@ -35,11 +35,8 @@ xpre_p outp pre_d vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4
 xpre_n outn pre_d vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * integration capacitors, bottom plate on vss
-xcint_p outp vss sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
-xcint_n outn vss sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
-
-* wire load estimate
-cwire_p outp vss 5f
-cwire_n outn vss 5f
-cwire_tail tail vss 5f
+* 512 fF keeps the outputs in saturation at ss, 125 C, 1.71 V. The code-domain gain does not
+* depend on this capacitance, because the stage-2 steps share the node.
+xcint_p outp vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xcint_n outn vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 .ends

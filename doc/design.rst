@@ -61,6 +61,15 @@ While stage 1 tracks, the pair's gates sit at vdd and its common source
 floats, and without the switches both devices would join the stage-2 top
 plates during the stage-2 conversion.
 
+The outputs start at vdd and fall by about I * t / 2C during integration,
+where C is everything on the node. At ss, 125 C and 1.71 V the pair's gm/Id
+is lowest, so the tail current is highest, and with 145 fF integration
+capacitors the outputs fell to about 0.55 V and pushed the drain switches and
+the pair out of saturation. The integration capacitors are now 512 fF a side,
+which roughly halves the fall. The stage-2 steps land on the same node, so
+the gain seen by the codes does not change with this capacitance, and the
+supply charge a conversion (I * t) does not change either.
+
 The pair is an LVT device at L = 0.5 um running near gm/Id = 10 at typical.
 The plan's moderate inversion (gm/Id 12 to 15) compressed the gain by 6.6% at
 an 85 mV residue, which a stage-1 decision error can reach. At gm/Id = 10 the
@@ -128,7 +137,7 @@ Blocks
    * - residue_amp
      - LVT pair 3/0.5 um, NMOS drain switches crossed for a non-inverting
        gain, PMOS dumps that hold the drains at vdd until integration, PMOS
-       precharge (L = 0.5 um against leakage at ff_hot) and 150 fF MIM
+       precharge (L = 0.5 um against leakage at ff_hot) and 512 fF MIM
        integration capacitors.
      - 85 to 120 uV rms input noise over the corners (noise bench); under
        0.1 mV deviation from a line over the normal residue
@@ -151,16 +160,21 @@ Benches and simulator settings
 Every converter bench drives the input through 50 ohm a side, the clock
 through 50 ohm with 100 ps edges, the supply through 1 ohm and vref through
 10 ohm onto the core's 40 pF. The benches that need a current-DAC code find it
-first on the residue path alone: the gain at codes 16 and 48, a straight line
-through them, then the predicted code and its neighbours.
+first on the residue path alone: the gain at codes 8, 32 and 56 in one run and a
+parabola through them. On the 64-code curve of the gain bench at tt
+(schematic, with the earlier 145 fF integration capacitors) the parabola was
+within 0.05% at every code.
+The trim bench then measures the predicted code and its neighbours.
 
 The residue path (gain bench and the trim search) is the core without its
 sequencer, driven by bench sources at the sequencer's own timing: every
 conversion frame samples, makes six stage-1 moves and integrates, so the
 current DAC sees the same enable pattern as in the converter. Its switched
-capacitor is open at DC, so every converter run starts the reference loop at
-its settled levels with ``.ic``. Those levels are taken for each corner by
-``make levels`` and kept in ``barley/reference.py``.
+capacitor is open at DC, so an operating point cannot find the loop's bias.
+Every bench that needs the loop first runs the current DAC alone for 3 us
+from a supply ramp at the sequencer's enable timing, and starts its own runs
+from the levels that run settles to (``barley/reference.py``). No bench reads
+levels from an earlier run, so a new corner needs nothing typed in.
 
 The transient runs use a 100 ps largest step and ngspice's default reltol of
 1e-3. ``make accuracy`` compares this with a 20 ps step and reltol 1e-4 on the

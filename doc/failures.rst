@@ -98,3 +98,16 @@ One attempt raised the base to 100 units and cut the bias copy to 0.9 of the
 loop current. The gain at code 32 then rose by about 5% instead of holding,
 ff_hot's best code fell to 1 (gain 7.92 at code 0) and its largest step grew
 to 1.22%, so the change was taken back. The step stays on the pending list.
+
+Amplifier headroom at slow, hot and low supply
+----------------------------------------------
+
+At ss, 125 C and 1.71 V, a crossing inside the specification's ranges, the
+gain on the residue path rose only to 6.80 at code 18 and then fell with more
+current, to 3.40 at code 63. The outputs start at vdd and fall by about
+I * t / 2C, and with 145 fF integration capacitors they ended the window near
+0.55 V, so the drain switches and the pair left saturation. More tail current
+then gave less gain. The integration capacitors are now 512 fF a side. The
+code-domain gain does not depend on them, because the stage-2 steps share the
+node, and the trim bench at that crossing now finds code 21 at 0.23% from 8
+(schematic run of the trim bench at ss_hot_low in signoff/crossings.toml).
