@@ -6,7 +6,7 @@ LAYOUT_CELLS := residue_amp
 # a python with the klayout module
 PYTHON_EXE ?= python3
 
-.PHONY: all cosim layout layout-png test pytest signoff sine accuracy clean
+.PHONY: all cosim layout layout-png test pytest signoff sine accuracy crossings curves clean
 
 all: cosim
 
@@ -64,6 +64,24 @@ sine: cosim layout
 # simulator settings against a 20 ps step and reltol 1e-4 on the residue
 accuracy: cosim layout
 	signoff sim signoff/barley.toml accuracy --corner tt
+
+# Each block's shortest bench at the crossings that the locked corners leave
+# out, once and outside CI; the table goes to doc/crossings.rst. A bench that
+# misses a row at a crossing still leaves its figures, so signoff's exit code
+# is not used here; a run that printed nothing shows as such in the table.
+CROSSINGS := ff_hot_low,ss_hot_low,ff_cold_high,sf_cold,sf_hot,fs_cold,fs_hot,ss_cold_rclow,ff_hot_rchigh
+CROSSING_BENCHES := trim reference_stability amp_noise comparator_offset topplate
+crossings: cosim layout
+	mkdir -p build/crossings
+	for bench in $(CROSSING_BENCHES); do \
+	  signoff sim signoff/crossings.toml $$bench --corner $(CROSSINGS) --out build/crossings/$$bench \
+	    > build/crossings/$$bench.log 2>&1; \
+	done
+	python3 -m barley.crossings build/crossings > doc/crossings.rst
+
+# the datasheet's curves from the last whole sign-off run
+curves:
+	python3 -m barley.curves build/signoff/barley/spec "signoff run signoff/barley.toml" doc/img
 
 clean:
 	rm -rf build

@@ -18,7 +18,7 @@ LSB = 1.6 / 1024
 ROOT = Path(__file__).resolve().parent.parent
 # Largest time step of the transient runs; the accuracy bench checks it
 # against 20 ps and reltol 1e-4 on the residue.
-TSTEP = "100p"
+TSTEP = "200p"
 
 # Flip-flop delay of the sequencer's outputs (sky130_fd_sc_hd, clock to Q
 # through the output buffer), by process corner.

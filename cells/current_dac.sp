@@ -1,29 +1,34 @@
 * barley-pipe current DAC with switched-capacitor constant-gm reference
-.subckt current_dac clk code5 code4 code3 code2 code1 code0 en tail vdd vss wgm=0.42 lgm=0.5
+.subckt current_dac clk code5 code4 code3 code2 code1 code0 en tail vdd vss
+* Matched devices with m > 1 also carry mult = m, because the kit draws one mismatch
+* sample an instance and scales its spread by mult, not by m.
 
 * constant-gm loop
-* xgm copies one residue_amp input device at the pair's current density (pair width = 7*wgm,
-* and each pair device carries 7 times the xgm current at code 32). Edit wgm and lgm with the pair.
-* The degenerated side runs at a quarter of the xgm current in the same width to save supply current.
-xgm loop_n loop_n vss vss sky130_fd_pr__nfet_01v8_lvt w={wgm} l={lgm} ad={0.29*wgm} as={0.29*wgm} pd={2*(wgm+0.29)} ps={2*(wgm+0.29)}
-xgm_wide loop_p loop_n sc_node vss sky130_fd_pr__nfet_01v8_lvt w={wgm} l={lgm} ad={0.29*wgm} as={0.29*wgm} pd={2*(wgm+0.29)} ps={2*(wgm+0.29)}
-xmirror_n loop_n loop_p vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
-xmirror_p loop_p loop_p vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* Keep the loop's dominant pole here, below the filter's, because the filter shorts the
-* resistor at high frequency and the loop gain there is near 2.
-xcloop loop_p vdd sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* xgm is one finger of the residue amplifier's pair (LVT, 1.5/0.5 um, two fingers a side there) and
+* carries a quarter of the tail current at code 32, so it runs near the pair's current density.
+* The degenerated side has four such fingers at a quarter of the current, a 16:1 density ratio.
+xgm loop_n loop_n vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xgm_wide loop_p loop_n sc_node vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=4 mult=4
+xmirror_n loop_n loop_p vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 mult=4
+xmirror_p loop_p loop_p vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The PMOS gate holds the loop's dominant pole. The filter shorts the switched capacitor at high
+* frequency, and below the PMOS pole that would raise the loop gain towards 1. With these two
+* capacitors the loop gain stays under 0.5 at every frequency and corner.
+xcloop loop_p vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * start-up
+* The sense device is LVT so that it holds start low at every corner once bias is up. With a
+* regular device start sat near 0.6 V at ff and -40 C, xstart stayed half on, and the loop rang.
 xstart_load start vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xstart_sense start bias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xstart loop_p start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xstart_sense start bias vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xstart loop_p start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * switched-capacitor resistor
-xsc_on sc_top phase1 sc_node vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsc_off sc_top phase2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 10 stage-2 unit cells, each two 1x1 um halves
-xcsc sc_top vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=20
-xcfilter sc_node vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xsc_on sc_top phase1 sc_node vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78
+xsc_off sc_top phase2 vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78
+* 24 stage-2 unit cells, each two 1x1 um halves
+xcsc sc_top vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=48 mult=48
+xcfilter sc_node vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * non-overlapping phases
 xclk_inv_n clk_b clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -38,15 +43,15 @@ xnor2_pa nor2_mid clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as
 xnor2_pb phase2 phase1 nor2_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * DAC bias
-xcopy bias loop_p vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
-xdiode bias bias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=4
+xcopy bias loop_p vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdiode bias bias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=8 mult=8
 * No filter capacitor on bias, so the line recovers from a wrong .ic start within a few en periods.
 * The sink drains jump when en rises and couple charge onto the line. This capacitor takes back
 * about the same charge from en_b (balanced at code 32, tt) so the current during en matches the DC ratio.
 xcbalance bias en_b sky130_fd_pr__cap_mim_m3_1 w=2.85 l=2.85
 
 * base current, 88 units
-xbase common bias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=88
+xbase common bias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=88 mult=88
 
 * bits, switched at the sink drains
 * The sink gates stay on bias, so a code change moves no charge on the bias line.
@@ -56,7 +61,7 @@ xcode5_inv_p code5_b code5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12
 xcode5_buf_n code5_d code5_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcode5_buf_p code5_d code5_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcode5_sw common code5_d drain5 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsink5 drain5 bias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=32
+xsink5 drain5 bias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=32 mult=32
 
 * bit 4
 xcode4_inv_n code4_b code4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -64,7 +69,7 @@ xcode4_inv_p code4_b code4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12
 xcode4_buf_n code4_d code4_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcode4_buf_p code4_d code4_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcode4_sw common code4_d drain4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsink4 drain4 bias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=16
+xsink4 drain4 bias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=16 mult=16
 
 * bit 3
 xcode3_inv_n code3_b code3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -72,7 +77,7 @@ xcode3_inv_p code3_b code3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12
 xcode3_buf_n code3_d code3_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcode3_buf_p code3_d code3_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcode3_sw common code3_d drain3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xsink3 drain3 bias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=8
+xsink3 drain3 bias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=8 mult=8
 
 * bit 2
 xcode2_inv_n code2_b code2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -80,7 +85,7 @@ xcode2_inv_p code2_b code2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12
 xcode2_buf_n code2_d code2_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcode2_buf_p code2_d code2_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcode2_sw common code2_d drain2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsink2 drain2 bias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=4
+xsink2 drain2 bias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=4 mult=4
 
 * bit 1
 xcode1_inv_n code1_b code1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -88,7 +93,7 @@ xcode1_inv_p code1_b code1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12
 xcode1_buf_n code1_d code1_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcode1_buf_p code1_d code1_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcode1_sw common code1_d drain1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsink1 drain1 bias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=2
+xsink1 drain1 bias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=2 mult=2
 
 * bit 0
 xcode0_inv_n code0_b code0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -105,11 +110,4 @@ xen_buf_n en_d en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0
 xen_buf_p en_d en_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xen_sw tail en_d common vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* wire loads (estimate)
-cwire_common common vss 10f
-cwire_bias bias vss 10f
-cwire_phase1 phase1 vss 2f
-cwire_phase2 phase2 vss 2f
-cwire_sc sc_top vss 2f
-cwire_en_b en_b vss 2f
 .ends

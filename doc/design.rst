@@ -76,6 +76,29 @@ an 85 mV residue, which a stage-1 decision error can reach. At gm/Id = 10 the
 compression stays under 4% there and the deviation from a line over the
 normal +-21 mV residue is under 0.1 mV at the outputs.
 
+Noise
+~~~~~
+
+The amplifier's noise is estimated from .noise with both drains held at the
+middle of the output window, weighted by sinc^2 over the 12.5 ns window,
+with the precharge kT/C added. On the extracted amplifier at tt (tail
+54.8 uA, gm 255 uS) the window noise is 98.8 uV and the kT/C term 27.0 uV.
+Almost all of it comes from the four pair fingers, 24.6% each (22.4% channel
+thermal, 2.2% flicker). The drain switches add 0.7% each and everything else
+less than 0.01%.
+
+The white noise fits a gamma of 1.6 to 1.8 against the textbook 2/3. This is
+the kit's model of the LVT device and not the circuit. A lone 3/0.5 um LVT
+device at tt gives S_id / (4kT gm) = 1.70 at a drain voltage of 0.3, 0.6 and
+0.9 V, and 1.67 to 1.77 for gm/Id from 3.6 to 12.6, so neither the pair's
+saturation margin nor its inversion level explains it. The bin that covers
+L = 0.5 to 1 um uses the model's second thermal-noise form (tnoimod = 1),
+which sets this level. The same model gives 2.0 at L = 1 um and 2.7 at
+L = 2 um, so a longer pair would not help. The estimate still leaves the
+row with margin (102 uV against 200 uV). These figures come from the noise
+bench of signoff/residue_amp.toml and its rerun with per-device output,
+made while the block was drawn.
+
 Bias and gain calibration
 -------------------------
 
@@ -142,12 +165,15 @@ Blocks
      - 85 to 120 uV rms input noise over the corners (noise bench); under
        0.1 mV deviation from a line over the normal residue
    * - current_dac
-     - Constant-gm loop of LVT 0.42/0.5 um devices with a switched capacitor
-       of 10 stage-2 unit cells, a non-overlap phase generator, and a
-       start-up device that turns off once the DAC bias line is up. The DAC
-       is I = Iunit * (88 + code) with the code bits switching the sink
-       drains, so a code change does not disturb the bias line.
-     - 48 uA at code 32 at tt; gain from 6.44 to 9.76 over the codes at tt
+     - Constant-gm loop of 1.5/0.5 um LVT fingers (one for the gm device,
+       four for the degenerated side) with a switched capacitor of 24
+       stage-2 unit cells, 10 x 10 um filter and loop capacitors, a
+       non-overlap phase generator, and an LVT-sensed start-up device that
+       is off at every corner once the DAC bias is up. The DAC is
+       I = Iunit * (88 + code) with the code bits switching the sink drains,
+       so a code change does not disturb the bias line.
+     - about 46 uA at code 32 at tt (startup bench); best code 11 at ff_hot
+       and 46 at ss_cold (gain bench, schematic, design runs of this step)
    * - cdac2
      - The same split switching as stage 1 with 1 x 1 um MIM halves, a NAND
        and a NOR per flip, and an LVT vref switch of 2.2 um on the 85 fF MSB

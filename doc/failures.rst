@@ -111,3 +111,33 @@ then gave less gain. The integration capacitors are now 512 fF a side. The
 code-domain gain does not depend on them, because the stage-2 steps share the
 node, and the trim bench at that crossing now finds code 21 at 0.23% from 8
 (schematic run of the trim bench at ss_hot_low in signoff/crossings.toml).
+
+Reference loop ringing at fast, cold and high supply
+----------------------------------------------------
+
+At ff, -40 C and 1.89 V, a crossing inside the specification's ranges, the
+constant-gm reference never settled: loop_n averaged over a clock period
+moved 28.9 mV peak to peak, against under 0.2 mV at every other corner, and
+the gain on the residue path jumped between neighbouring frames. The
+regular-VT start-up sense device sat near its threshold there, so the start
+node stayed at 0.59 V and the start device kept 76 nA (14% of the branch
+current) flowing into the loop. That second path had enough gain to ring at
+every enable edge. The sense device is now LVT, the start device is
+0.42/0.5 um against leakage, and the start node sits under 8 mV at every
+corner and crossing. The loop devices were resized at the same time (below),
+and an .ac check of the loop with the switched capacitor as its equivalent
+resistor keeps the loop gain under 0.46 at every frequency at all twelve
+corners and crossings (reference_stability bench and .ac decks, schematic).
+
+Current DAC tail spread under mismatch
+--------------------------------------
+
+The first mismatch runs of the amplifier's offset showed the tail current at
+code 32 spread from -47% to +33% over five seeds, beyond the DAC's span. The
+constant-gm loop's two 0.42/0.5 um devices (about 12 mV of threshold spread
+each) set the current through a voltage of about 45 mV across the switched
+capacitor, at a 4:1 density ratio. The loop's gm device is now one 1.5/0.5 um
+finger of the amplifier's pair, and the degenerated side is four such
+fingers at a quarter of the current, a 16:1 density ratio. The tail at code
+32 now spreads from 41.9 to 51.5 uA over the same five seeds (dac_mismatch
+bench, schematic). The loop draws about 20 uA, against 5.6 uA before.
