@@ -2,7 +2,7 @@
 
 COSIM := build/cosim/barley_cosim.so
 RTL := rtl/barley_sequencer.sv rtl/barley_cosim.v
-LAYOUT_CELLS := residue_amp
+LAYOUT_CELLS := residue_amp current_dac
 # a python with the klayout module
 PYTHON_EXE ?= python3
 

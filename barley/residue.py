@@ -146,12 +146,37 @@ def best_code(gain_by_code):
     return codes[index], 100 * errors[index]
 
 
-def predicted_code(corner, folder, levels, label="trim"):
+def measured_gains(corner, folder, levels, codes, name, title, both_signs=False):
+    """G at each code from one run, with the run's settling and hold figures.
+
+    With both_signs every code is integrated at -16 and then +16 LSB, and G is
+    the slope between them, so an offset of the amplifier (under mismatch)
+    does not read as a gain error.
+    """
+    if not both_signs:
+        log = bench.run({name: deck(corner, codes, levels, title=title)}, folder)[name]
+        return gains(log, len(codes))
+    doubled = [code for code in codes for _ in (0, 1)]
+    residues = [GAIN_RESIDUE, -GAIN_RESIDUE] * len(codes)
+    log = bench.run({name: deck(corner, doubled, levels, title=title, residues=residues)}, folder)[name]
+    _, figures = gains(log, len(doubled))
+    return slope_gains(stage2_results(log, len(doubled))), figures
+
+
+def slope_gains(results):
+    """G from D2s at -16 and then +16 LSB for each code, in turn."""
+    results = np.asarray(results, dtype=float)
+    if results.size % 2:
+        raise RecordError(f"{results.size} integrations do not pair into -16 and +16 LSB")
+    return (results[1::2] - results[0::2]) * 8 / (-2 * GAIN_RESIDUE)
+
+
+def predicted_code(corner, folder, levels, label="trim", both_signs=False):
     """The code nearest G = 8 from one run at codes 8, 32 and 56 and a parabola
     through them. Returns (code, gains by code)."""
     probe = [8, 32, 56]
-    logs = bench.run({f"{label}_probe": deck(corner, probe, levels, title=f"{label}: residue path at codes 8, 32, 56")}, folder)
-    measured, _ = gains(logs[f"{label}_probe"], len(probe))
+    measured, _ = measured_gains(corner, folder, levels, probe, f"{label}_probe",
+                                 f"{label}: residue path at codes 8, 32, 56", both_signs)
     if not measured[0] < measured[1] < measured[2]:
         raise RecordError("the gain does not rise with the code: " + ", ".join(f"{g:.3f} at {c}" for c, g in zip(probe, measured)))
     curve = np.polyval(np.polyfit(probe, measured, 2), np.arange(64))
@@ -159,12 +184,13 @@ def predicted_code(corner, folder, levels, label="trim"):
 
 
 def trim_search(corner, folder, levels, label="trim"):
-    """The code nearest G = 8: the predicted code and its neighbours, measured.
-    Returns (code, gains by code, the second run's settling and hold figures)."""
-    guess, found = predicted_code(corner, folder, levels, label)
+    """The code nearest G = 8: the predicted code and its neighbours, measured
+    at both residue signs. Returns (code, gains by code, the second run's
+    settling and hold figures)."""
+    guess, found = predicted_code(corner, folder, levels, label, both_signs=True)
     near = [code for code in (guess - 1, guess, guess + 1) if 0 <= code <= 63]
-    logs = bench.run({f"{label}_near": deck(corner, near, levels, title=f"{label}: residue path near code {guess}")}, folder)
-    measured, figures = gains(logs[f"{label}_near"], len(near))
+    measured, figures = measured_gains(corner, folder, levels, near, f"{label}_near",
+                                       f"{label}: residue path near code {guess}", both_signs=True)
     found.update(zip(near, measured))
     return best_code(found)[0], found, figures
 

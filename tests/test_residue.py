@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from barley.residue import RecordError, best_code, gains, stage2_results
+from barley.residue import RecordError, best_code, gains, slope_gains, stage2_results
 
 
 def log(v2, step=0.16, s1_move=0.36, s1_left=0.0, hold=(0.0, 0.0)):
@@ -52,3 +52,13 @@ def test_best_code_is_nearest_eight_in_either_order(order):
     code, error = best_code(dict(pairs))
     assert code == 11
     assert error == pytest.approx(0.625)
+
+
+def test_slope_gain_cancels_an_offset():
+    # G = 8 and 10 with an offset of +3 LSB on D2s: -16 + 3, +16 + 3, then -20 + 3, +20 + 3
+    assert slope_gains([-13.0, 19.0, -17.0, 23.0]) == pytest.approx([8.0, 10.0])
+
+
+def test_slope_gain_needs_pairs():
+    with pytest.raises(RecordError):
+        slope_gains([-16.0, 16.0, -16.0])
