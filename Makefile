@@ -22,9 +22,12 @@ $(COSIM): $(RTL)
 	printf '/* Generated code: do not edit. */\nVL_DATA(16,din,10,0)\n' | cmp - build/cosim/barley_cosim_obj_dir/inputs.h
 	test -f $(COSIM)
 
-# drawn blocks
+# Drawn blocks. The current DAC's extraction is folded (parallel units as one
+# instance) for the benches to simulate.
 layout:
 	$(PYTHON_EXE) layout/draw.py build/layout $(LAYOUT_CELLS)
+	signoff extract layout/extract.toml current_dac > build/layout/extract.log 2>&1 || (cat build/layout/extract.log; exit 1)
+	python3 -m barley.netlist build/extracted/current_dac.spice build/extracted/current_dac_folded.spice
 
 # pictures of the drawn blocks
 layout-png: layout

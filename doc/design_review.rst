@@ -158,3 +158,81 @@ Second review
        least 16 fine blocks past 2^22 that fails if any of them uses a code
        outside the gain row. Rule in the design note.
      - pending (calibration loop not built)
+
+Review of the first converter
+-----------------------------
+
+The first converter was read as netlists, benches and run logs, and a few
+cases were worked again with short runs. Findings 14 and 16 belong to the
+routed logic and stay open with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 10 40 30 30
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Covered by
+   * - 13
+     - serious
+     - In the kit's combined models a device's mismatch is scaled by its
+       mult parameter, not by the instance's m, so a group of m units drew
+       one unit's spread (an nfet 0.5/1 with m = 32 spread 5.2% against
+       0.64%).
+     - Every multiplied device that matches another carries mult = m: the
+       array halves, the DAC's groups and base, the mirrors, the loop's
+       degenerated side and the switched capacitor.
+     - own mismatch rows with samples = 5: gain_trim_mismatch, amp_offset,
+       dac_step and the array and comparator rows
+   * - 14
+     - serious
+     - The synthesized sequencer draws 564 uW on its free-running clock,
+       over the power row with the analog side.
+     - Clock gating with the routed logic; not part of this step.
+     - pending (power, routed_logic)
+   * - 15
+     - moderate
+     - The gain was taken at one residue, while the model needs the
+       amplifier's transfer over both signs out to +-48 LSB.
+     - The transfer bench prints D2s at nine residues from -48 to +48 LSB
+       at the trimmed code, the offset, and the departure from the line
+       through +-16 LSB, and writes them to transfer.txt for the model.
+     - own row residue_linearity at every corner
+   * - 16
+     - moderate
+     - The sequencer's output delay in d_cosim is typed per process.
+     - Taken from the routed logic's timing once it is routed; not part of
+       this step.
+     - pending (routed_logic)
+   * - 17
+     - minor
+     - The amplifier's white noise fits gamma = 1.6 to 1.8 against 2/3.
+     - The per-device breakdown on the extracted amplifier puts 98% of the
+       noise in the four pair fingers. The kit's LVT model gives a lone
+       3/0.5 um device the same 1.70 at any drain voltage and gm/Id, so it
+       is the model's thermal-noise form, not the circuit (design note,
+       Noise).
+     - residue_noise and the amplifier's own noise row, extracted
+   * - 18
+     - moderate
+     - At the start of tracking the stage-1 top plates overshoot to 2.12 V
+       at tt, over the 1.95 V that the kit's 1.8 V devices are rated for.
+     - See the design failure note on the top-plate overshoot.
+     - own row topplate_max at ff_hot
+   * - 19
+     - serious
+     - At ff, -40 C and 1.89 V the constant-gm reference rang near 20 MHz
+       and no code met the gain row.
+     - The start-up sense device was half on there. It is now LVT, and the
+       loop devices were resized (design failure notes).
+     - own rows reference_ripple and reference_window_spread at every
+       corner and crossing, gain_ff_cold_high
+   * - 20
+     - serious
+     - At ss, 125 C and 1.71 V the amplifier's outputs ran out of headroom
+       and the gain fell with more current.
+     - Integration capacitors of 512 fF a side, which the code-domain gain
+       does not see.
+     - own row gain_ss_hot_low
