@@ -141,3 +141,18 @@ finger of the amplifier's pair, and the degenerated side is four such
 fingers at a quarter of the current, a 16:1 density ratio. The tail at code
 32 now spreads from 41.9 to 51.5 uA over the same five seeds (dac_mismatch
 bench, schematic). The loop draws about 20 uA, against 5.6 uA before.
+
+Extracted current DAC too slow to simulate
+------------------------------------------
+
+Put back extracted, the current DAC turned every run that holds it several
+times slower: the reference settling run went from 25 s to 567 s of one core
+and a residue-path frame from 33 s to 79 s. Magic extracts each of the
+array's 151 sink units, their dummies and the 48 switched-capacitor units as
+devices of their own, 368 in all against 67 in the schematic. make layout now
+folds Magic's netlist (barley/netlist.py): devices of one model and size on
+the same nets become one instance with m and mult equal to their count, as
+the schematic writes them, shorted dummies are dropped, and every extracted
+capacitor is kept. signoff judges the folded netlist through the block's
+extracted key, which must match the schematic and hold Magic's capacitance.
+A 1 us run of the reference then took 17 s against 102 s unfolded.
