@@ -3,7 +3,7 @@ current_dac tail current at code 32 into the residue amplifier, against 15 f C_s
 .include ../cells/residue_amp.sp
 
 * the switched capacitor's unit halves (xcsc's m) at this corner, in fF, read back from this source
-.param csc_units=48
+.param csc_units=40
 vcsc csc_ff 0 {csc_units*sw_cap_mim_ca*(1+sw_cap_mim_dw*1e6)**2*1e15}
 
 * supply ramp, and controls that follow it

@@ -17,7 +17,7 @@ SC_SWITCH = 1.1
 CLOOP = 10                  # side of each MIM, um
 CFILTER = 10
 CBALANCE = 2.85
-SC_UNITS = 48               # 1 x 1 um halves of the switched capacitor
+SC_UNITS = 40               # 1 x 1 um halves of the switched capacitor
 DIODE = 8                   # units of xdiode in the sink array
 
 # DAC sizes
