@@ -16,6 +16,15 @@ BENCHES = {
              [("best_code", "trim code"), ("best_error_pct", "best |G/8 - 1| (%)"),
               ("settle_lsb", "stage-1 settling (LSB)"), ("settle2_lsb", "stage-2 settling (LSB)"),
               ("hold_lsb", "stage-2 hold (LSB)")]),
+    "reference_stability": ("current DAC's constant-gm reference from a supply ramp, loaded by the amplifier",
+                            [("ripple_mv", "loop ripple (mV)"), ("window_spread_pct", "window charge spread (%)"),
+                             ("window_current_ua", "tail in the window (uA)")]),
+    "amp_noise": ("residue amplifier alone: input-referred noise, an estimate from .noise",
+                  [("input_uv", "input noise (uV rms)"), ("gamma", "fitted gamma")]),
+    "comparator_offset": ("one comparator at the stage-1 top-plate level, no mismatch",
+                          [("offset_mv", "offset (mV)"), ("decision_ns", "decision for 1 mV (ns)")]),
+    "topplate": ("stage-1 array and bootstrap at the start of tracking",
+                 [("topplate_max_v", "largest top plate (V)"), ("track_error_lsb", "tracking error (LSB)")]),
 }
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")

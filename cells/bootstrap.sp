@@ -13,13 +13,19 @@ xcharge top gate vdd top sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 xground bottom track_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * track: capacitor between vin and the gate
-xtop gate pgate top top sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* xtop is weak on purpose. The gate rises over about 5 ns (0.3 ns with a 2 um
+* device), so the bottom plates reach the input slowly enough for the top-plate
+* reset to hold the top plates under 1.95 V.
+xtop gate pgate top top sky130_fd_pr__pfet_01v8 w=0.42 l=0.7 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xbottom bottom gate vin vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Gate of xtop. It follows the bottom plate while tracking, so xtop sees only
-* vdd across its oxide, and sits at the top plate while holding.
+* vdd across its oxide, and sits at vdd, where the top plate is charged, while
+* holding. xpg_off returns it to vdd and not to the top plate: from the top
+* plate it conducted whenever the input passed |Vtp| and turned xtop off for
+* inputs above about 1.2 V.
 xpg_on pgate track bottom vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xpg_off pgate track top top sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpg_off pgate track vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * gate pull-down, cascoded because the gate reaches vin + vdd
 xoff1 gate vdd off_mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -8,6 +8,16 @@ xp1 mid a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp
 xp2 y b mid vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 .ends
 
+* three-input NOR
+.subckt cdac1_nor3 a b c y vdd vss wn=0.42 wp=1.68
+xn1 y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xn2 y b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xn3 y c vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xp1 mid1 a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xp2 mid2 b mid1 vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xp3 y c mid2 vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+.ends
+
 * inverter
 .subckt cdac1_inv a y vdd vss wn=0.42 wp=0.84 l=0.15
 xn y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l={l} ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
@@ -22,9 +32,11 @@ xhold busy flip hold vdd vss cdac1_nor2 wn={wn} wp={wp}
 xmoved late hold moved vdd vss cdac1_nor2 wn={wn} wp={wp}
 .ends
 
-* One half: n cells of 3 x 3 um, its sampling segment and two drive switches
+* One half: n cells of 3 x 3 um, its sampling segment and two drive switches.
+* mult = n gives the half the mismatch of its whole area, since the kit's
+* models scale it by their mult parameter and not by the instance's m.
 .subckt cdac1_half top vin gate vref gref ggnd vss n=1 ws=0.42 wr=0.42 wg=0.42
-xcap top bottom sky130_fd_pr__cap_mim_m3_1 w=3 l=3 m={n}
+xcap top bottom sky130_fd_pr__cap_mim_m3_1 w=3 l=3 m={n} mult={n}
 xsample bottom gate vin vss sky130_fd_pr__nfet_01v8 w={ws} l=0.15 ad={0.29*ws} as={0.29*ws} pd={2*(ws+0.29)} ps={2*(ws+0.29)}
 xref bottom gref vref vss sky130_fd_pr__nfet_01v8_lvt w={wr} l=0.15 ad={0.29*wr} as={0.29*wr} pd={2*(wr+0.29)} ps={2*(wr+0.29)} $ LVT and wide, the gate sees only vdd - vref with the source at 0.8 V
 xgnd bottom ggnd vss vss sky130_fd_pr__nfet_01v8 w={wg} l=0.15 ad={0.29*wg} as={0.29*wg} pd={2*(wg+0.29)} ps={2*(wg+0.29)}
@@ -53,23 +65,32 @@ xb2 topp topn vinp vinn gatep gaten vref up2 dn2 busy late vdd vss cdac1_bit n=2
 xb1 topp topn vinp vinn gatep gaten vref up1 dn1 busy late vdd vss cdac1_bit n=1 ws=0.42 wr=0.42 wg=0.42
 xb0 topp topn vinp vinn gatep gaten vref up0 dn0 busy late vdd vss cdac1_bit n=1 ws=0.42 wr=0.42 wg=0.42
 
-* Drive enables. busy rises with track at once and falls about 0.3 ns after it,
-* once the bootstrapped segments are off. late falls another 0.2 ns later.
+* Drive enables. Every drive switch opens when the top-plate reset closes at
+* 0.5, so the flips can be cleared at 1.0 without a glitch and the bottom
+* plates float up with the top plates meanwhile. late rises before busy there,
+* or a moved switch would close for a moment as busy clears the holds. At the
+* end of tracking busy falls about 0.3 ns after track, once the bootstrapped
+* segments are off, and late another 0.2 ns later.
 xd1 track t1 vdd vss cdac1_inv l=0.3
 xd2 t1 t2 vdd vss cdac1_inv l=0.3
 xd3 t2 t3 vdd vss cdac1_inv l=0.3
 xd4 t3 t4 vdd vss cdac1_inv l=0.3
-xbusy_b track t4 busy_b vdd vss cdac1_nor2
+xr1 rst_top r1 vdd vss cdac1_inv l=0.3
+xr2 r1 r2 vdd vss cdac1_inv l=0.3
+xbusy_b r2 track t4 busy_b vdd vss cdac1_nor3
 xbusy busy_b busy vdd vss cdac1_inv wn=1.26 wp=2.52
 xd5 t4 t5 vdd vss cdac1_inv l=0.3
 xd6 t5 t6 vdd vss cdac1_inv l=0.3
-xlate_b busy t6 late_b vdd vss cdac1_nor2
+xlate_b rst_top track t6 late_b vdd vss cdac1_nor3
 xlate late_b late vdd vss cdac1_inv wn=1.26 wp=2.52
 
-* top-plate reset; opening it is the sampling instant
-xrst rst_top rst_b vdd vss cdac1_inv wn=0.84 wp=1.68
-xresetp topp rst_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xresetn topn rst_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Top-plate reset; opening it is the sampling instant. It is wide so that it
+* holds the top plates near vdd while the bottom plates move to the input at
+* 1.0. The driver's weak pull-up opens it slowly, which cuts its charge kick
+* at the sampling instant from about 60 to 20 mV at ff_hot.
+xrst rst_top rst_b vdd vss cdac1_inv wn=6.72 wp=1.68
+xresetp topp rst_b vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xresetn topn rst_b vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * wire loads, estimated until drawn
 cwtopp topp vss 30f

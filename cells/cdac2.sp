@@ -24,9 +24,11 @@ xhold flip rst_b hold vdd vss cdac2_nand2
 xmoved hold rst moved vdd vss cdac2_nor2
 .ends
 
-* One half: n cells of 1 x 1 um and two drive switches
+* One half: n cells of 1 x 1 um and two drive switches.
+* mult = n gives the half the mismatch of its whole area, since the kit's
+* models scale it by their mult parameter and not by the instance's m.
 .subckt cdac2_half top vref gref ggnd vss n=1 wr=0.42 wg=0.42
-xcap top bottom sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={n}
+xcap top bottom sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={n} mult={n}
 xref bottom gref vref vss sky130_fd_pr__nfet_01v8_lvt w={wr} l=0.15 ad={0.29*wr} as={0.29*wr} pd={2*(wr+0.29)} ps={2*(wr+0.29)} $ low threshold for overdrive at 0.8 V, ss_cold
 xgnd bottom ggnd vss vss sky130_fd_pr__nfet_01v8 w={wg} l=0.15 ad={0.29*wg} as={0.29*wg} pd={2*(wg+0.29)} ps={2*(wg+0.29)}
 

@@ -1,0 +1,99 @@
+"""Largest stage-1 top-plate voltage when tracking starts, at full scale of alternating sign."""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from barley import bench, reference  # noqa: E402
+
+# Full scale of alternating sign, so every sample starts from a conversion that
+# left the bottom plates of its high side at ground. The first frame starts
+# from the array's initial state and is not judged.
+SIGNS = [1, -1, 1]
+CODE = 32
+HALVES = ["xb5.xpa", "xb5.xpb", "xb4.xpa", "xb0.xpb"]
+
+
+def inputs(corner):
+    """Each frame's level, moved at 7.5 of the frame before with a 1 ns edge."""
+    points = {1: [(0.0, 0.9 + 0.4 * SIGNS[0])], -1: [(0.0, 0.9 - 0.4 * SIGNS[0])]}
+    for frame, sign in enumerate(SIGNS[1:], start=1):
+        when = bench.edge(bench.PHASES * (frame - 1) + 7.5, corner)
+        for side in (1, -1):
+            points[side] += [(when, points[side][-1][1]), (when + 1e-9, 0.9 + 0.4 * side * sign)]
+    return bench.pwl_source("inp", "vinp", points[1]) + bench.pwl_source("inn", "vinn", points[-1])
+
+
+def deck(corner, loop):
+    at = lambda number: bench.edge(number, corner)
+    origins = [bench.PHASES * frame for frame in range(len(SIGNS) + 1)]
+    busy = origins[:-1]
+    text = [bench.deck_head(corner, "topplate: stage-1 top plates at full scale of alternating sign"),
+            bench.supplies(corner), bench.clock(corner, bench.START), inputs(corner)]
+
+    # stage 1: sample, then every decision the way full scale takes it
+    text.append(bench.pulse_source("rst_top", "rst_top", [(at(o + 0.5), at(o + 6.5)) for o in origins], corner))
+    text.append(bench.pulse_source("track", "track", [(at(o + 1), at(o + 7)) for o in origins], corner))
+    for flip in bench.BUS_FLIPS1:
+        side = 1 if flip.startswith("up") else -1
+        phase = 8 + 5 - int(flip[-1])
+        windows = [(at(o + phase), at(o + 17)) for o, sign in zip(busy, SIGNS) if sign == side]
+        text.append(bench.pulse_source(flip, flip, windows, corner))
+    text.append(bench.level_source("en1", "en1", 0))
+    text.append(bench.level_source("en2", "en2", 0))
+
+    # amplifier and stage 2 as in the converter, the stage-2 array held at its initial state
+    precharge = [(0.0, corner.vdd)]
+    for o in busy:
+        precharge += [(at(o + 7.5), corner.vdd), (at(o + 7.5) + 100e-12, 0.0),
+                      (at(o + 13.5), 0.0), (at(o + 13.5) + 100e-12, corner.vdd)]
+    text.append(bench.pwl_source("pre_b", "pre_b", precharge))
+    text.append(bench.pulse_source("dac_en", "dac_en", [(at(o + 13), at(o + 16)) for o in busy], corner))
+    text.append(bench.pulse_source("steer", "steer", [(at(o + 14), at(o + 16)) for o in busy], corner))
+    text.append(bench.pulse_source("rst2", "rst2", [(at(o + 7), at(o + 14)) for o in busy], corner))
+    for flip in bench.BUS_FLIPS2:
+        text.append(bench.level_source(flip, flip, 0))
+    text.append(bench.code_sources(CODE, corner, prefix="cal_code"))
+
+    flips1 = " ".join(bench.BUS_FLIPS1)
+    flips2 = " ".join(bench.BUS_FLIPS2)
+    codes = " ".join(f"cal_code{bit}" for bit in range(5, -1, -1))
+    text.append(f"xcore vinp vinn vref clk clk_int track rst_top en1 {flips1} pre_b dac_en steer en2 rst2 {flips2} "
+                f"{codes} cmp1 cmp2 vdd 0 adc_analog")
+    text.append("* sequencer inputs, as loads\ncclk_load clk_int 0 2f\ncmp1_load cmp1 0 2f\ncmp2_load cmp2 0 2f")
+    text.append(reference.initial_conditions("xcore.xdac", loop))
+
+    judged = at(origins[1])
+    stop = at(origins[-1] + 1)
+    # The peaks last about 100 ps, so the step is finer than the other benches' 100 ps.
+    lines = [f".tran 20p {stop:.4e}"]
+    for side in "pn":
+        lines.append(f".meas tran top_{side} max v(xcore.top1{side}) from={judged:.4e} to={stop:.4e}")
+
+    # sampled value: each half's bottom plate against its source at the sampling instant
+    for frame in range(1, len(SIGNS)):
+        when = at(origins[frame] + 6.5) - 50e-12
+        for index, half in enumerate(HALVES):
+            pair = half.replace(".xp", ".xn")
+            error = (f"par('(v(xcore.xcdac1.{half}.bottom)-v(vinp_s))"
+                     f"-(v(xcore.xcdac1.{pair}.bottom)-v(vinn_s))')")
+            lines.append(f".meas tran track_{frame}_{index} find {error} at={when:.4e}")
+    return "\n".join(text + lines + [".end", ""])
+
+
+def main():
+    corner = bench.corner_from_environment()
+    loop = reference.settle(corner, corner.folder)
+    logs = bench.run({"topplate": deck(corner, loop)}, corner.folder, workers=1)
+    names = ["top_p", "top_n"] + [f"track_{frame}_{index}" for frame in range(1, len(SIGNS)) for index in range(len(HALVES))]
+    values = bench.measures(logs["topplate"], names)
+    print(f"top_p_max_v = {values['top_p']:.4f}")
+    print(f"top_n_max_v = {values['top_n']:.4f}")
+    print(f"topplate_max_v = {max(values['top_p'], values['top_n']):.4f}")
+    print(f"track_error_lsb = {max(abs(value) for name, value in values.items() if name.startswith('track')) / bench.LSB:.4f}")
+    print(f"cpu_s = {bench.cpu_seconds(logs['topplate']):.1f}")
+
+
+if __name__ == "__main__":
+    main()
