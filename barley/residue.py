@@ -60,10 +60,7 @@ def deck(corner, codes, levels, title="residue path", timestep=bench.TSTEP, opti
 
     # amplifier: precharge, tail on, integration
     busy = origins[:-1]
-    text.append(bench.pwl_source("pre_b", "pre_b", _inverted([(at(o + 7.5), at(o + 13.5)) for o in busy], corner)))
-    text.append(bench.pulse_source("dac_en", "dac_en", [(at(o + 13), at(o + 16)) for o in busy], corner))
-    text.append(bench.pulse_source("steer", "steer", [(at(o + 14), at(o + 16)) for o in busy], corner))
-    text.append(bench.pulse_source("rst2", "rst2", [(at(o + 7), at(o + 14)) for o in busy], corner))
+    text.append(amplifier_controls(busy, corner))
 
     # stage-2 step: the 32-unit capacitor in the last frame
     for flip in bench.BUS_FLIPS2:
@@ -79,7 +76,7 @@ def deck(corner, codes, levels, title="residue path", timestep=bench.TSTEP, opti
             points += [(when, points[-1][1]), (when + 100e-12, corner.vdd * ((code >> bit) & 1))]
         text.append(bench.pwl_source(f"code{bit}", f"cal_code{bit}", points))
 
-    text.append(_core())
+    text.append(core())
     text.append(reference.initial_conditions("xcore.xdac", levels))
     stop = at(last + 8.8)
     lines = [f".options {options}"] * bool(options) + [f".tran {timestep} {stop:.4e}"]
@@ -107,7 +104,18 @@ def _inverted(windows, corner):
     return points
 
 
-def _core():
+def amplifier_controls(origins, corner):
+    """Precharge, tail on, integration and stage-2 reset in each frame that starts at these edges."""
+    at = lambda number: edge(number, corner)
+    return "".join([
+        bench.pwl_source("pre_b", "pre_b", _inverted([(at(o + 7.5), at(o + 13.5)) for o in origins], corner)),
+        bench.pulse_source("dac_en", "dac_en", [(at(o + 13), at(o + 16)) for o in origins], corner),
+        bench.pulse_source("steer", "steer", [(at(o + 14), at(o + 16)) for o in origins], corner),
+        bench.pulse_source("rst2", "rst2", [(at(o + 7), at(o + 14)) for o in origins], corner)])
+
+
+def core():
+    """The analog core with the bench's controls in place of the sequencer."""
     flips1 = " ".join(bench.BUS_FLIPS1)
     flips2 = " ".join(bench.BUS_FLIPS2)
     codes = " ".join(f"cal_code{bit}" for bit in range(5, -1, -1))

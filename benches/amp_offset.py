@@ -36,14 +36,7 @@ def deck(corner, levels):
 
     # precharge, tail on, integration, stage-2 reset, as the sequencer drives them
     origins = [bench.PHASES * frame for frame in range(len(FRAMES))]
-    precharge = [(0.0, corner.vdd)]
-    for origin in origins:
-        start, stop = at(origin + 7.5), at(origin + 13.5)
-        precharge += [(start, corner.vdd), (start + 100e-12, 0.0), (stop, 0.0), (stop + 100e-12, corner.vdd)]
-    text.append(bench.pwl_source("pre_b", "pre_b", precharge))
-    text.append(bench.pulse_source("dac_en", "dac_en", [(at(o + 13), at(o + 16)) for o in origins], corner))
-    text.append(bench.pulse_source("steer", "steer", [(at(o + 14), at(o + 16)) for o in origins], corner))
-    text.append(bench.pulse_source("rst2", "rst2", [(at(o + 7), at(o + 14)) for o in origins], corner))
+    text.append(residue.amplifier_controls(origins, corner))
     for flip in bench.BUS_FLIPS2:
         text.append(bench.level_source(flip, flip, 0))
     text.append(bench.code_sources(CODE, corner, "code"))

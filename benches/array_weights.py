@@ -5,7 +5,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from barley import bench, reference  # noqa: E402
+from barley import bench, reference, residue  # noqa: E402
 from barley.spectrum import RecordError  # noqa: E402
 
 IDEAL = {1: [256, 128, 64, 32, 16, 16], 2: [32, 16, 8, 4, 2, 1]}
@@ -54,12 +54,7 @@ def deck(corner, loop):
                                                   (at(integrate + 2) + 100e-12, 0.0)]))
     text.append(bench.code_sources(CODE, corner, prefix="cal_code"))
 
-    flips1 = " ".join(bench.BUS_FLIPS1)
-    flips2 = " ".join(bench.BUS_FLIPS2)
-    codes = " ".join(f"cal_code{bit}" for bit in range(5, -1, -1))
-    text.append(f"xcore vinp vinn vref clk clk_int track rst_top en1 {flips1} pre_b dac_en steer en2 rst2 {flips2} "
-                f"{codes} cmp1 cmp2 vdd 0 adc_analog")
-    text.append("* sequencer inputs, as loads\ncclk_load clk_int 0 2f\ncmp1_load cmp1 0 2f\ncmp2_load cmp2 0 2f")
+    text.append(residue.core())
     text.append(reference.initial_conditions("xcore.xdac", loop))
 
     # The steps must be read to a few microvolts, so the run converges far

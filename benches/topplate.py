@@ -5,7 +5,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from barley import bench, reference  # noqa: E402
+from barley import bench, reference, residue  # noqa: E402
 
 # Full scale of alternating sign, so every sample starts from a conversion that
 # left the bottom plates of its high side at ground. The first frame starts
@@ -44,24 +44,12 @@ def deck(corner, loop):
     text.append(bench.level_source("en2", "en2", 0))
 
     # amplifier and stage 2 as in the converter, the stage-2 array held at its initial state
-    precharge = [(0.0, corner.vdd)]
-    for o in busy:
-        precharge += [(at(o + 7.5), corner.vdd), (at(o + 7.5) + 100e-12, 0.0),
-                      (at(o + 13.5), 0.0), (at(o + 13.5) + 100e-12, corner.vdd)]
-    text.append(bench.pwl_source("pre_b", "pre_b", precharge))
-    text.append(bench.pulse_source("dac_en", "dac_en", [(at(o + 13), at(o + 16)) for o in busy], corner))
-    text.append(bench.pulse_source("steer", "steer", [(at(o + 14), at(o + 16)) for o in busy], corner))
-    text.append(bench.pulse_source("rst2", "rst2", [(at(o + 7), at(o + 14)) for o in busy], corner))
+    text.append(residue.amplifier_controls(busy, corner))
     for flip in bench.BUS_FLIPS2:
         text.append(bench.level_source(flip, flip, 0))
     text.append(bench.code_sources(CODE, corner, prefix="cal_code"))
 
-    flips1 = " ".join(bench.BUS_FLIPS1)
-    flips2 = " ".join(bench.BUS_FLIPS2)
-    codes = " ".join(f"cal_code{bit}" for bit in range(5, -1, -1))
-    text.append(f"xcore vinp vinn vref clk clk_int track rst_top en1 {flips1} pre_b dac_en steer en2 rst2 {flips2} "
-                f"{codes} cmp1 cmp2 vdd 0 adc_analog")
-    text.append("* sequencer inputs, as loads\ncclk_load clk_int 0 2f\ncmp1_load cmp1 0 2f\ncmp2_load cmp2 0 2f")
+    text.append(residue.core())
     text.append(reference.initial_conditions("xcore.xdac", loop))
 
     judged = at(origins[1])
