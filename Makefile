@@ -29,9 +29,10 @@ layout:
 	signoff extract layout/extract.toml current_dac > build/layout/extract.log 2>&1 || (cat build/layout/extract.log; exit 1)
 	python3 -m barley.netlist build/extracted/current_dac.spice build/extracted/current_dac_folded.spice
 
-# pictures of the drawn blocks
+# pictures of the drawn blocks for the README
 layout-png: layout
-	for cell in $(LAYOUT_CELLS); do $(PYTHON_EXE) layout/render.py build/layout/$$cell.gds build/layout/$$cell.png 1600 || exit 1; done
+	mkdir -p doc/img
+	for cell in $(LAYOUT_CELLS); do $(PYTHON_EXE) layout/render.py build/layout/$$cell.gds doc/img/$$cell.png 480 || exit 1; done
 
 pytest:
 	python3 -m pytest -q tests

@@ -64,7 +64,9 @@ def main():
     out += ["Crossed corners", "===============", ""]
     out += ["Each block's shortest bench, run once outside CI at the crossings of the",
             "specification's ranges that the locked corners leave out. The figures come",
-            "from the schematic runs of `make crossings`.", ""]
+            "from the runs of `make crossings`, with the residue amplifier and the",
+            "current DAC extracted from their layouts and the other blocks as",
+            "schematics. Mismatch is off.", ""]
     for bench, (about, columns) in BENCHES.items():
         out += table(runs, bench, about, columns)
     print("\n".join(out))

@@ -140,23 +140,33 @@ Blocks
      - Boot capacitor (190 fF MIM, four times the gate load) charged to vdd
        while holding and placed between the input and the segments' gate
        while tracking. The gate pull-down is cascoded because the gate
-       reaches vin + vdd.
-     - gate at vin + 1.47 V while tracking at tt
+       reaches vin + vdd. The top switch is weak (0.42/0.7 um), so the gate
+       rises over about 5 ns and the bottom plates reach the input slowly
+       enough for the top-plate reset to hold the top plates. Its gate
+       returns to vdd while holding, so it turns on for every input.
+     - gate at vin + 1.47 V while tracking at tt (first build; not measured
+       again); tracking error under 0.006 LSB before the sampling instant
+       (topplate bench, ff_hot)
    * - cdac1
      - Each half has an NMOS sampling segment on the bootstrapped gate, an
        LVT switch to vref and an NMOS switch to ground. The vref switch sees
        only vdd - vref of gate drive, so it is wide (6.4 um for a 320 fF
        half). Two NOR gates per flip keep the starting and the moved switch
        from overlapping, and the drive enables wait 0.3 ns after track falls
-       for the segments to open.
-     - alpha1 0.96; the MSB move leaves 0.036 LSB (tt) and 0.36 LSB (ss_cold)
-       at its comparison
+       for the segments to open. Every drive switch opens when the top-plate
+       reset closes at 0.5, before the flips clear at 1.0, so the bottom
+       plates float up with the top plates instead of kicking them. The
+       reset is a 32 um PMOS, opened gently by a weak pull-up.
+     - alpha1 0.949 at ss_cold; the MSB move leaves 0.32 LSB (ss_cold) at its
+       comparison; top plates at most 1.93 V at ff_hot (topplate bench)
    * - comparator
-     - StrongARM latch with an NMOS pair (3/0.15 um), evaluating while clk is
+     - StrongARM latch with an NMOS pair (8/0.3 um, latch NMOS 2/0.3 um), evaluating while clk is
        low and en is high, followed by inverters and a NOR set-reset latch.
        The inverters give both latch nodes the same load, which removed about
        0.5 mV of decision-dependent hysteresis.
-     - decision in 0.95 ns at ss_cold for 1 mV; about 210 fJ a decision at tt
+     - offset at most 11.2 mV over five mismatch seeds at tt; decision in
+       0.84 ns at ss_cold for 1 mV beyond the offset; about 280 fJ a
+       decision at tt (comparator_offset bench, schematic, design runs)
    * - residue_amp
      - LVT pair 3/0.5 um, NMOS drain switches crossed for a non-inverting
        gain, PMOS dumps that hold the drains at vdd until integration, PMOS
@@ -180,6 +190,29 @@ Blocks
        half.
      - the MSB move leaves 0.06 LSB at its comparison at ss_cold
 
+Layout
+------
+
+The residue amplifier and the current DAC are drawn by short klayout.db
+scripts (``layout/``) from straight shapes and a few device helpers, and
+checked by signoff with the kit's KLayout deck, Magic's full rules, and Magic
+and netgen for LVS. Every port is labelled on metal in the top cell.
+
+In the amplifier the input pair is a cross-coupled quad of 1.5/0.5 um LVT
+fingers with tied dummies at the row ends, so both devices share one
+centroid. Both drains cross inside the rows on metal 2 and the gates on
+metal 3. The drain switches, dumps and precharge devices are mirrored about
+the pair's axis, and the two 16 x 16 um integration capacitors sit side by
+side on one vss plate, symmetric about the same axis (1050 um2).
+
+In the current DAC the 151 sink units of 0.5/1 um (the base and the six
+binary groups) share source strips in rows, the lower half being the point
+image of the upper half, so every group's centroid is the array's centre,
+with dummy rows and row-end dummies. The loop's gm device is one finger of
+the amplifier's pair and the degenerated side four such fingers, each with
+tied dummies. The switched capacitor is 40 1 x 1 um MIM halves, the
+stage-2 unit cell (about 3600 um2).
+
 Benches and simulator settings
 ------------------------------
 
@@ -202,12 +235,23 @@ from a supply ramp at the sequencer's enable timing, and starts its own runs
 from the levels that run settles to (``barley/reference.py``). No bench reads
 levels from an earlier run, so a new corner needs nothing typed in.
 
-The transient runs use a 100 ps largest step and ngspice's default reltol of
-1e-3. ``make accuracy`` compares this with a 20 ps step and reltol 1e-4 on the
-residue path at tt: the gain at code 32 differs by 0.13% (8.263 against
-8.253) and the stage-1 settling figure by 0.004 LSB, for a third of the CPU
-time. One whole-converter conversion costs 20 to 24 s of one core at every
-corner (sine and dc benches in the CI run).
+The transient runs use a 200 ps largest step and ngspice's default reltol of
+1e-3. On the residue path at tt (codes 20, 32 and 44, a design run of this
+step) the gain with 200 ps was within 0.05% of a 20 ps step at reltol 1e-4,
+for 22% of its CPU time, and a 100 ps step gave the same agreement for 28%.
+``make accuracy`` repeats the comparison at code 32. Benches that read
+millivolt peaks or microvolt steps set their own finer step (topplate,
+array_weights, comparator_offset).
+
+Magic extracts each unit of the current DAC's arrays as a device of its own,
+368 in all, and ngspice spent six times longer on that netlist than on the
+schematic's 67 instances. ``make layout`` therefore folds the extraction
+(``barley/netlist.py``): devices of one model and size on the same nets become
+one instance with m and mult equal to their count, shorted dummies are
+dropped, and every extracted capacitor is kept. signoff simulates the folded
+netlist through the DAC's ``extracted`` key, which must match the schematic
+and hold Magic's capacitance. One whole-converter conversion now costs about
+57 s of one core at tt (``make sine``).
 
 Changes from the thesis
 -----------------------

@@ -156,3 +156,61 @@ the schematic writes them, shorted dummies are dropped, and every extracted
 capacitor is kept. signoff judges the folded netlist through the block's
 extracted key, which must match the schematic and hold Magic's capacitance.
 A 1 us run of the reference then took 17 s against 102 s unfolded.
+
+Gain curve moved by the drawn switched capacitor
+------------------------------------------------
+
+Put back extracted, the switched-capacitor node of the constant-gm loop
+carried about 18 fF of fringe and wiring beyond its 48 MIM halves (127 fF),
+and the loop's gm, and with it the gain, rose by the same share. The trim
+code at ff_hot fell to 0 and a mismatch seed at tt fell off the bottom of the
+DAC (gain 8.77 at code 0). The capacitor now has 40 halves. On the extracted
+blocks the trim bench then finds code 27 at tt, 4 at ff_hot, 52 at ss, 125 C,
+1.71 V and 18 at ff, -40 C, 1.89 V (design runs of the trim bench). The
+fringe is real for the gain only as far as the stage-2 array's units do not
+carry the same, so the count was set on the drawn block, not on the
+schematic.
+
+Stage-1 top plates over the device rating
+-----------------------------------------
+
+When tracking started, the stage-1 bottom plates stepped from their last
+state to the input while the 4 um PMOS reset held the top plates, and the
+top plates overshot to 2.49 V at tt and 2.55 V at ff_hot (topplate bench,
+schematic), over the 1.95 V that the kit's 1.8 V devices are rated for. The
+reset's time constant on the top plate was about 1.2 ns, the bootstrapped
+gate rose in about 0.3 ns, and the flips clearing at 1.0 glitched the hold
+switches on. The drive switches now all open when the reset closes at 0.5,
+the reset is 32 um wide and opened gently, and the bootstrap's top switch is
+0.42/0.7 um so the gate rises over about 5 ns. The top plates now peak at
+1.84 V at tt and 1.93 V at ff_hot, and the sample still settles to under
+0.006 LSB. The two peaks left at ff_hot are the reset's charge kick at 6.5
+and the array going to its initial state at 7.0, where the vref switches
+are faster than the ground switches. Of the attempts, a 16 um reset alone
+gave 2.11 V at tt, 32 um with the drive switches opened at 0.5 gave 1.96 V,
+and returning the bootstrap's switch gate to the boot capacitor latched the
+switch off for large inputs.
+
+Bootstrap switch off for large inputs
+-------------------------------------
+
+While holding, the gate of the bootstrap's top switch returned to the top
+of the boot capacitor. From there it conducted whenever the input passed the
+PMOS threshold, turned the top switch off and left the segments' gate
+floating for inputs above about 1.2 V. It now returns to vdd.
+
+Comparator offset under mismatch
+--------------------------------
+
+Over five mismatch seeds the comparator's offset reached 46 mV at tt and
+38 mV at ss_cold, nearly all of stage 1's 32 LSB of redundancy. The kit's
+combined models multiply the threshold spread of short devices by geometric
+factors on top of the area law (about 2.6 times at 0.84/0.15 um and 1.7
+times at 3/0.15 um), and the 0.84/0.15 um latch devices added about half as
+much as the pair. The pair is now 8/0.3 um and the latch NMOS 2/0.3 um. The
+offset is at most 11.2 mV at tt and 9.6 mV at ss_cold, and the decision for
+1 mV takes 0.84 ns at ss_cold, against 0.78 ns before (comparator_offset
+bench, schematic, five seeds). The two comparators now draw about 37 uW.
+The bench's largest step is 9 ps, because 10 ps divides the clock period
+and ngspice stopped with a time step too small at the clock edges at
+ss_cold.
