@@ -44,8 +44,10 @@ def figures(folder):
 
 
 def table(runs, bench, about, columns):
-    lines = [bench, "-" * len(bench), "", about + ".", "", ".. list-table::", "   :header-rows: 1", "",
-             "   * - Corner"]
+    lines = [bench, "-" * len(bench), "", about + "."]
+    if not (runs / bench / "spec" / bench).is_dir():
+        return lines + ["", "This bench was not run at the crossings.", ""]
+    lines += ["", ".. list-table::", "   :header-rows: 1", "", "   * - Corner"]
     lines += [f"     - {heading}" for _, heading in columns]
     for corner in CORNERS:
         found = figures(runs / bench / "spec" / bench / corner)

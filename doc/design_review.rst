@@ -236,3 +236,38 @@ routed logic and stay open with it.
      - Integration capacitors of 512 fF a side, which the code-domain gain
        does not see.
      - own row gain_ss_hot_low
+
+Crossed corners
+---------------
+
+Each block's shortest bench was run once outside CI at the crossings of the
+specification's ranges that the locked corners leave out (``make crossings``,
+table in doc/crossings.rst, extracted amplifier and DAC, no mismatch).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Case
+     - Result
+     - Covered by
+   * - ss, 125 C, 1.71 V: amplifier headroom (finding 20)
+     - trims to code 52 at 0.00%
+     - own row gain_ss_hot_low in signoff/crossings.toml
+   * - ff, -40 C, 1.89 V: reference stability (finding 19)
+     - trims to code 18 at 0.10%; window charge repeats within 0.07%
+     - own rows gain_ff_cold_high and reference_window_spread in
+       signoff/crossings.toml
+   * - ff, 125 C, 1.71 V; sf and fs at -40 C and 125 C; ss at -40 C,
+       1.71 V with passives low
+     - every one trims within 0.5% (codes 16 to 43) and keeps the
+       stage-1 settling under 0.4 LSB; amplifier noise 86 to 137 uV
+     - the table only
+   * - ff, 125 C, 1.89 V with passives high
+     - the gain reaches only 7.73 at code 63, 3.4% under 8, so no code
+       meets the gain row there
+     - listed in signoff/pending (crossing_ff_hot_rchigh)
+   * - every crossing: reference ripple
+     - loop_n averaged over a clock period moves 6.5 to 7.6 mV, repeating
+       every conversion, on the extracted DAC, against the 0.6 mV row
+     - listed in signoff/pending (reference_ripple)
