@@ -24,51 +24,79 @@ and the sequencer is synthesizable SystemVerilog that runs inside ngspice throug
 
 ## Results
 
-Every figure below comes from one whole `signoff run signoff/barley.toml` (the CI run; the whole of `.ci/run` took 17 and 25 minutes in two runs on 8 cores),
-named by its bench, on the schematics: the analog blocks as transistors with junction areas and estimated wire
-loads, the sequencer as RTL in d_cosim. Nothing here is extracted from layout, and there is no model yet.
+The residue amplifier and the current DAC are drawn, pass signoff's DRC and LVS, and are simulated as extracted
+from their layouts (capacitance only; the DAC's parallel units folded into one instance each) in every bench. The
+other analog blocks are schematics with junction areas and estimated wire loads, and the sequencer runs as RTL in
+d_cosim. There is no model yet. Each figure names its run: "CI" is the `bash .ci/run` on a clean clone of this
+step, "design" a `signoff sim` of that bench made while designing this step, after the last circuit change.
+The CI run of this step did not finish within the session (see below), so several rows carry design figures.
 
-| Row (specification) | Limit | Figure | Corner | Bench | Source |
+| Row (specification) | Limit | Figure | Corner | Bench (run) | Source |
 |---|---|---|---|---|---|
-| sine_typical: SNDR, 4.69 MHz, -0.5 dBFS, 32 points | at least 56 dB | 61.3 dB (SFDR 68.5 dB) | tt | sine | transistors with the sequencer |
-| dc_levels: largest error at 8 DC levels | at most 2 LSB | 0 LSB at every level | tt, ss_cold, ff_hot | dc | transistors with the sequencer |
-| residue_gain: best \|G/8 - 1\| over 64 codes | at most 1 % | 0.057 % (code 27), 0.006 % (code 51), 0.32 % (code 11) | tt, ss_cold, ff_hot | gain | schematic, not yet extracted |
-| residue_gain_mid_code: gain error at code 32 | reported | 3.3 %, 10.9 %, 16.2 % | tt, ss_cold, ff_hot | gain | schematic, not yet extracted |
-| residue_noise: input-referred, .noise estimate | at most 200 uV rms | 99.8, 84.9, 120.2 uV rms | tt, ss_cold, ff_hot | noise | schematic, not yet extracted |
-| supply_rejection: mean-code shift under 50 mV, 2.5 MHz ripple | at most 1 LSB | 0 LSB | tt, ss_cold | psrr | transistors with the sequencer |
-| bias_startup: settling after a 1 us supply ramp | at most 2000 ns | 0, 7.9, 0 ns (0: settled before the ramp ended) | tt, ss_cold, ff_hot | startup | schematic |
-| power: supplies and vref at 10 MS/s, plus routed logic | at most 500 uW | analog 120.8 uW; synthesized sequencer 564 uW | tt | sine, logic | transistors; logic synthesized, not routed |
-| logic_reset: unknown outputs after reset | 0 | 0 | - | logic | RTL in Icarus |
+| residue_gain: best \|G/8 - 1\| | at most 1 % | 0.003 % (code 27), 0.030 % (code 4); ss_cold 0.113 % (code 49) with 42 switched-capacitor halves, not rerun with 40 | tt, ff_hot, ss_cold | trim (design) | extracted |
+| residue_noise: .noise estimate | at most 200 uV rms | 102.2, 87.5, 122.9 uV rms | tt, ss_cold, ff_hot | noise (CI) | extracted |
+| sine_typical: SNDR, 4.69 MHz, -0.5 dBFS, 32 points | at least 56 dB | 62.06 dB (SFDR 65.5 dB, code 28) | tt | `make sine` on a fresh clone | extracted amplifier and DAC, with the sequencer |
+| power: supplies and vref, plus routed logic | at most 500 uW | analog 163.1 uW; synthesized sequencer 564 uW (not routed) | tt | `make sine`; logic (CI) | as above; logic synthesized |
+| logic_reset: unknown outputs after reset | 0 | 0 | - | logic (CI) | RTL in Icarus |
 
-The sine and dc figures are one noiseless transient each: the current-DAC code comes from each corner's trim
-search on the residue path, and the sequencer runs as RTL. The calibration, SNDR over corners, DNL and
-model-agreement rows need the real-number model, and the logic rows need the routed logic; neither is built
-yet.
+The dc_levels, supply_rejection, bias_startup, stage1_settling and stage2_hold rows were met on the schematics
+in the previous step's CI run; their figures on this step's circuits come from CI and are not quoted here. The
+calibration, SNDR over corners, DNL and model-agreement rows need the real-number model, and the logic rows need
+the routed logic; they and every other unmet figure are in `signoff/pending`, which CI prints.
+
+The gain-against-code curves at the three corners (the datasheet's first curve) come from the gain bench of a
+whole sign-off run with `make curves`; no run of this step finished that bench, so the picture is not made yet.
+
+| Own row (signoff/barley.toml, crossings.toml, current_dac.toml) | Limit | Figure | Bench (run) | Source |
+|---|---|---|---|---|
+| gain_ss_hot_low, gain_ff_cold_high: trimmed \|G/8 - 1\| | at most 1 % | 0.000 % (code 52), 0.095 % (code 18) | trim (design, `make crossings`) | extracted |
+| gain_trim_mismatch: trimmed gain, 5 seeds | at most 1 % | with 48 switched-capacitor halves, 0.019 to 0.286 % at four seeds and 9.6 % at the fifth (gain 8.77 at code 0); not rerun with 40 halves | trim (design) | extracted |
+| topplate_max: stage-1 top plates | at most 1.95 V | 1.929 V at ff_hot (2.553 V before) | topplate (design) | schematic cdac1, extracted amplifier |
+| stage1_weights, stage2_weights: 5 seeds | at most 0.125 LSB | 0.078 and 0.016 LSB | array_weights (design) | schematic arrays |
+| comparator_offset (5 seeds, tt), comparator_decision (ss_cold) | 16 mV, 2 ns | 11.2 mV (46 mV before the resize), 0.84 ns | comparator_offset (design) | schematic |
+| amp_offset: 5 seeds | at most 16 LSB | 1.0 to 5.9 LSB | amp_offset (design) | extracted amplifier |
+| dac_span: I(63)/I(0) | at least 1.7 | 2.04, 2.03, 2.06 | dac_mismatch (CI, signoff/current_dac.toml) | extracted DAC |
+| overrange_clip, overrange_recovery | 0 codes, 2 LSB | 1023 and 0 read exactly, mid-scale right after each (ss_cold) | overrange (design, before the top-plate and comparator changes) | extracted amplifier, schematic DAC |
+| residue_linearity: departure at +-48 LSB | at most 4 % | 2.46 % at tt | transfer (design, before the top-plate and comparator changes) | extracted amplifier, schematic DAC |
+| reference_window_spread | at most 0.1 % | 0.03 to 0.09 % at the nine crossings | reference_stability (`make crossings`) | extracted DAC |
+| reference_ripple | at most 0.6 mV | 6.5 to 7.6 mV at the crossings, repeating every conversion: pending | reference_stability (`make crossings`) | extracted DAC |
+| dac_step: 5 seeds | at most 1.35 % | 1.53 to 2.36 %: pending | dac_mismatch (design) | schematic DAC |
 
 | Design figure | Value | Run |
 |---|---|---|
-| stage-1 MSB move left at its comparison (own row stage1_settling) | 0.036, 0.363, 0.086 LSB (tt, ss_cold, ff_hot) | gain bench |
-| stage-2 MSB move left at its comparison | 0.009, 0.059, 0.002 LSB | gain bench |
-| stage-2 hold while stage 1 tracks, 1.0 to 6.5 (own row stage2_hold) | 0.00003 LSB or less at every corner | gain bench |
-| largest gain step between neighbouring DAC codes | 0.96, 0.98, 0.99 % (near code 0) | gain bench |
-| CPU time of one whole-converter conversion | 19.7 s (tt, sine), 23.9 s (tt, dc), 23.6 s (ss_cold, dc), 23.0 s (ff_hot, dc) | sine and dc benches |
-| residue white noise against 4kT gamma / (gm t) | 93.1 uV measured against 58.8 uV for gamma = 2/3 at tt, so the fitted gamma is 1.67 (1.58 ss_cold, 1.77 ff_hot) | noise bench |
-| simulator settings on the residue | gain differs 0.13 % from a 20 ps step at reltol 1e-4 | `make accuracy` |
-| synthesized sequencer | 275 cells, 564 uW (512 uW in its 71 flip-flops) | logic bench, OpenSTA with the bench's activity |
+| `make sine` on a fresh clone | 62.06 dB SNDR, 65.5 dB SFDR, trim code 28, exit 0 after 12.5 minutes | `make sine`, extracted amplifier and DAC |
+| analog power at tt (supplies and vref, 10 MS/s) | 163.1 uW (120.8 uW before this step: the reference loop and the larger comparators) | `make sine` |
+| CPU time of one whole-converter conversion | 56.6 s of one core at tt | `make sine` |
+| crossed corners | every crossing trims within 0.5 % except ff at 125 C, 1.89 V with passives high (3.4 % low at code 63) | `make crossings`, [doc/crossings.rst](doc/crossings.rst) |
+| residue amplifier noise breakdown | the four pair fingers carry 98 %; the fitted gamma of 1.7 is the kit's LVT noise model | per-device .noise on the extracted amplifier, [doc/design.rst](doc/design.rst) |
 
-Figures that are not met, and every part of the specification that is not built yet, are listed in
-`signoff/pending`, which CI prints.
+The CI run of this step (`bash .ci/run` on a clean clone, four configurations side by side) was started
+once. residue_amp and current_dac ended SIGNOFF PASS (drc, lvs, pex, their rows and the layout fault). In barley
+and crossings every bench of the first batch was stopped by its 40-minute (30 for trim) time-out while about 30
+ngspice runs shared the 8 cores, so those configurations failed. Every bench now has 110 minutes. From the CPU
+time of the runs that finished, a whole CI run needs about 550 core-minutes, about 70 to 100 minutes on 8 cores,
+well over the 30 minutes aimed at; the extracted blocks, the mismatch rows and the slower conversions (57 s of
+one core each, against 20 s on the first build's schematics) account for it.
+
+The drawn blocks, from `make layout-png`:
+
+| residue_amp (1050.5 um2) | current_dac (3534.5 um2) |
+|---|---|
+| ![residue amplifier layout](doc/img/residue_amp.png) | ![current DAC layout](doc/img/current_dac.png) |
 
 ## Tools
 
-The project needs the machine's EDA tools: ngspice 45, Verilator, Icarus Verilog, Yosys, OpenSTA and the
-sky130A kit under `$PDK_ROOT`, and `signoff`, the sign-off command. `signoff run` judges every bench against the
-specification's rows. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
-everything that failed is on the pending list. The scripts need Python 3 with numpy and pytest.
+The project needs the machine's EDA tools: ngspice 45, Verilator, Icarus Verilog, Yosys, OpenSTA, Magic, netgen,
+KLayout with its Python module (`$PYTHON_EXE`) and the sky130A kit under `$PDK_ROOT`, and `signoff`, the sign-off
+command. `signoff run` judges every bench against the specification's rows and, for the drawn blocks, runs DRC,
+LVS and extraction. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
+everything that failed is on the pending list. The scripts need Python 3 with numpy and pytest, and `make curves`
+needs matplotlib.
 
 ## Use
 
-Convert a sine at typical and print its 32 codes and SNDR (about 6 minutes on 4 cores):
+Convert a sine at typical and print its 32 codes and SNDR (12.5 minutes on a fresh clone with 8 cores, 4 of them
+busy):
 
     python3 -m pip install numpy pytest && make sine
 
@@ -77,15 +105,21 @@ test command is `make test`):
 
     bash .ci/run
 
+Other targets: `make layout` draws the two blocks into build/layout and folds the DAC's extraction,
+`make layout-png` renders them, `make crossings` runs each block's shortest bench at the crossings of the
+specification's ranges into doc/crossings.rst, `make curves` draws the gain curves from the last sign-off run, and
+`make accuracy` checks the simulator settings on the residue path.
+
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block, and adc_core.sp, the top level with the sequencer |
+| layout/ | the klayout.db scripts that draw residue_amp and current_dac, and their renderer |
 | rtl/ | the sequencer and its d_cosim wrapper |
 | benches/ | the benches that signoff runs |
-| barley/ | measurement and bench code (FFT, code reading, deck generation) |
+| barley/ | measurement and bench code (FFT, code reading, deck generation, netlist folding, tables and curves) |
 | tests/ | pytest tests, the sequencer's Icarus tests, planted faults |
 | flow/ | synthesis and power estimate of the sequencer |
-| doc/ | design note, design review, design failures |
-| signoff/ | the configuration, the locked limits and the pending list |
+| doc/ | design note, design review, design failures, crossed corners, the README's pictures |
+| signoff/ | the configurations (barley, crossings, residue_amp, current_dac), the locked limits and the pending list |
