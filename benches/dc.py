@@ -16,7 +16,7 @@ def main():
     corner = bench.corner_from_environment()
     folder = corner.folder
     loop = reference.settle(corner, folder)
-    code, _ = residue.predicted_code(corner, folder, loop)
+    code, _ = residue.predicted_code(corner, folder, loop, both_signs=True)
 
     per_run = len(CENTRES) // RUNS
     conversions = converter.FILL + per_run

@@ -18,7 +18,7 @@ def main():
     corner = bench.corner_from_environment()
     folder = corner.folder
     loop = reference.settle(corner, folder)
-    code, _ = residue.predicted_code(corner, folder, loop)
+    code, _ = residue.predicted_code(corner, folder, loop, both_signs=True)
 
     conversions = converter.FILL + len(SEQUENCE)
     levels = [converter.centre_level(MID)] * converter.FILL + SEQUENCE

@@ -29,7 +29,7 @@ def main():
     corner = bench.corner_from_environment()
     folder = corner.folder
     loop = reference.settle(corner, folder)
-    code, _ = residue.predicted_code(corner, folder, loop)
+    code, _ = residue.predicted_code(corner, folder, loop, both_signs=True)
     mid = [0.5 * bench.LSB]
 
     decks = {}

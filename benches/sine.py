@@ -15,7 +15,7 @@ def main():
     corner = bench.corner_from_environment()
     folder = corner.folder
     loop = reference.settle(corner, folder)
-    code, _ = residue.predicted_code(corner, folder, loop)
+    code, _ = residue.predicted_code(corner, folder, loop, both_signs=True)
 
     # four runs of 8 samples, each with its own fill
     per_run = POINTS // RUNS

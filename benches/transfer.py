@@ -22,7 +22,7 @@ def main():
     corner = bench.corner_from_environment()
     folder = corner.folder
     loop = reference.settle(corner, folder)
-    code, _ = residue.predicted_code(corner, folder, loop)
+    code, _ = residue.predicted_code(corner, folder, loop, both_signs=True)
     deck = residue.deck(corner, [code] * len(RESIDUES), loop, residues=RESIDUES,
                         title=f"transfer: residue path at code {code}, residues {RESIDUES[0]} to {RESIDUES[-1]} LSB")
     log = bench.run({"transfer": deck}, folder)["transfer"]

@@ -219,8 +219,8 @@ Benches and simulator settings
 Every converter bench drives the input through 50 ohm a side, the clock
 through 50 ohm with 100 ps edges, the supply through 1 ohm and vref through
 10 ohm onto the core's 40 pF. The benches that need a current-DAC code find it
-first on the residue path alone: the gain at codes 8, 32 and 56 in one run and a
-parabola through them. On the 64-code curve of the gain bench at tt
+first on the residue path alone: the gain at codes 8, 32 and 56 in one run, each
+as the slope between residues of -16 and +16 LSB, and a parabola through them. On the 64-code curve of the gain bench at tt
 (schematic, with the earlier 145 fF integration capacitors) the parabola was
 within 0.05% at every code.
 The trim bench then measures the predicted code and its neighbours.

@@ -214,3 +214,18 @@ bench, schematic, five seeds). The two comparators now draw about 37 uW.
 The bench's largest step is 9 ps, because 10 ps divides the clock period
 and ngspice stopped with a time step too small at the clock edges at
 ss_cold.
+
+Offset read as gain
+-------------------
+
+The gain bench and the first trim search read G from one residue of -16 LSB,
+so any offset of the residue path reads as a gain error of offset / 16. Under
+mismatch the amplifier's offset of 1 to 6 LSB then spread the trimmed gain
+by up to 35%, and on the extracted blocks at ff_hot even the nominal path has
+an offset of about 1.4 LSB (transfer bench, CI run), which put the code that
+the converter benches predicted about 9% high (gain 8.73 at code 17, against
+code 4 from the two-sign trim bench). The trim search and the converter
+benches' prediction now take G as the slope between -16 and +16 LSB. The
+64-code gain bench behind residue_gain still uses the one residue, so its
+figures at ff_hot carry this offset; it needs the same change, which doubles
+its frames, and is open.
