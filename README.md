@@ -51,15 +51,15 @@ whole sign-off run with `make curves`; no run of this step finished that bench, 
 |---|---|---|---|---|
 | gain_ss_hot_low, gain_ff_cold_high: trimmed \|G/8 - 1\| | at most 1 % | 0.000 % (code 52), 0.095 % (code 18) | trim (design, `make crossings`) | extracted |
 | gain_trim_mismatch: trimmed gain, 5 seeds | at most 1 % | with 48 switched-capacitor halves, 0.019 to 0.286 % at four seeds and 9.6 % at the fifth (gain 8.77 at code 0); not rerun with 40 halves | trim (design) | extracted |
-| topplate_max: stage-1 top plates | at most 1.95 V | 1.929 V at ff_hot (2.553 V before) | topplate (design) | schematic cdac1, extracted amplifier |
+| topplate_max, stage1_tracking (ff_hot) | 1.95 V, 0.25 LSB | 1.929 V (2.553 V before), 0.007 LSB | topplate (CI) | schematic cdac1, extracted amplifier and DAC |
 | stage1_weights, stage2_weights: 5 seeds | at most 0.125 LSB | 0.078 and 0.016 LSB | array_weights (design) | schematic arrays |
 | comparator_offset (5 seeds, tt), comparator_decision (ss_cold) | 16 mV, 2 ns | 11.2 mV (46 mV before the resize), 0.84 ns | comparator_offset (design) | schematic |
-| amp_offset: 5 seeds | at most 16 LSB | 1.0 to 5.9 LSB | amp_offset (design) | extracted amplifier |
+| amp_offset: 5 seeds | at most 16 LSB | 1.0 to 5.9 LSB | amp_offset (CI) | extracted amplifier and DAC |
 | dac_span: I(63)/I(0) | at least 1.7 | 2.04, 2.03, 2.06 | dac_mismatch (CI, signoff/current_dac.toml) | extracted DAC |
-| overrange_clip, overrange_recovery | 0 codes, 2 LSB | 1023 and 0 read exactly, mid-scale right after each (ss_cold) | overrange (design, before the top-plate and comparator changes) | extracted amplifier, schematic DAC |
-| residue_linearity: departure at +-48 LSB | at most 4 % | 2.46 % at tt | transfer (design, before the top-plate and comparator changes) | extracted amplifier, schematic DAC |
-| reference_window_spread | at most 0.1 % | 0.03 to 0.09 % at the nine crossings | reference_stability (`make crossings`) | extracted DAC |
-| reference_ripple | at most 0.6 mV | 6.5 to 7.6 mV at the crossings, repeating every conversion: pending | reference_stability (`make crossings`) | extracted DAC |
+| overrange_clip, overrange_recovery | 0 codes, 2 LSB | ff_hot: 1023 and 0 exact; 508 and 513 after them, 4 LSB: pending (ss_cold met in a design run before the top-plate change) | overrange (CI) | extracted amplifier and DAC |
+| residue_linearity: departure at +-48 LSB | at most 4 % | 2.16, 2.37, 1.85 % | transfer (CI) | extracted amplifier and DAC |
+| reference_window_spread | at most 0.1 % | 0.055, 0.058, 0.052 % (CI); 0.03 to 0.09 % at the nine crossings | reference_stability (CI, `make crossings`) | extracted DAC |
+| reference_ripple | at most 0.6 mV | 6.9, 6.2, 7.2 mV (CI), 6.5 to 7.6 mV at the crossings, repeating every conversion: pending | reference_stability (`make crossings`) | extracted DAC |
 | dac_step: 5 seeds | at most 1.35 % | 1.53 to 2.36 %: pending | dac_mismatch (design) | schematic DAC |
 
 | Design figure | Value | Run |
