@@ -50,7 +50,7 @@ whole sign-off run with `make curves`; no run of this step finished that bench, 
 | Own row (signoff/barley.toml, crossings.toml, current_dac.toml) | Limit | Figure | Bench (run) | Source |
 |---|---|---|---|---|
 | gain_ss_hot_low, gain_ff_cold_high: trimmed \|G/8 - 1\| | at most 1 % | 0.000 % (code 52), 0.095 % (code 18) | trim (design, `make crossings`) | extracted |
-| gain_trim_mismatch: trimmed gain, 5 seeds | at most 1 % | with 48 switched-capacitor halves, 0.019 to 0.286 % at four seeds and 9.6 % at the fifth (gain 8.77 at code 0); not rerun with 40 halves | trim (design) | extracted |
+| gain_trim_mismatch: trimmed gain, 5 seeds | at most 1 % | 0.015, 0.124, 0.248, 0.283 % at seeds 1 to 4 (codes 33, 34, 5, 38); seed 5 had not finished (with 48 halves one seed missed at 9.6 %) | trim (CI) | extracted |
 | topplate_max, stage1_tracking (ff_hot) | 1.95 V, 0.25 LSB | 1.929 V (2.553 V before), 0.007 LSB | topplate (CI) | schematic cdac1, extracted amplifier and DAC |
 | stage1_weights, stage2_weights: 5 seeds | at most 0.125 LSB | 0.078 and 0.016 LSB | array_weights (design) | schematic arrays |
 | comparator_offset (5 seeds, tt), comparator_decision (ss_cold) | 16 mV, 2 ns | 11.2 mV (46 mV before the resize), 0.84 ns | comparator_offset (design) | schematic |
@@ -60,7 +60,7 @@ whole sign-off run with `make curves`; no run of this step finished that bench, 
 | residue_linearity: departure at +-48 LSB | at most 4 % | 2.16, 2.37, 1.85 % | transfer (CI) | extracted amplifier and DAC |
 | reference_window_spread | at most 0.1 % | 0.055, 0.058, 0.052 % (CI); 0.03 to 0.09 % at the nine crossings | reference_stability (CI, `make crossings`) | extracted DAC |
 | reference_ripple | at most 0.6 mV | 6.9, 6.2, 7.2 mV (CI), 6.5 to 7.6 mV at the crossings, repeating every conversion: pending | reference_stability (`make crossings`) | extracted DAC |
-| dac_step: 5 seeds | at most 1.35 % | 1.53 to 2.36 %: pending | dac_mismatch (design) | schematic DAC |
+| dac_step: 5 seeds | at most 1.35 % | 1.53 to 2.36 % (schematic, design); 2.53, 2.08 % at seeds 1 and 2 (extracted, CI): pending | dac_mismatch | schematic and extracted DAC |
 
 | Design figure | Value | Run |
 |---|---|---|
