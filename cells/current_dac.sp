@@ -14,7 +14,7 @@ xmirror_p loop_p loop_p vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 
 * The PMOS gate holds the loop's dominant pole. The filter shorts the switched capacitor at high
 * frequency, and below the PMOS pole that would raise the loop gain towards 1. With these two
 * capacitors the loop gain stays under 0.5 at every frequency and corner.
-xcloop loop_p vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcloop loop_p vdd sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 
 * start-up
 * The sense device is LVT so that it holds start low at every corner once bias is up. With a

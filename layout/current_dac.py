@@ -14,7 +14,7 @@ START_LOAD = (0.42, 20)
 START_SENSE = (2, 0.5)      # LVT
 START = (0.42, 0.5)
 SC_SWITCH = 1.1
-CLOOP = 10                  # side of each MIM, um
+CLOOP = 14                  # side of each MIM, um
 CFILTER = 10
 CBALANCE = 2.85
 SC_UNITS = 40               # 1 x 1 um halves of the switched capacitor
@@ -364,7 +364,7 @@ def loop(logic):
         cell.wire("met2", [(members[0], height), (members[-1], height)])
         riser = members[-1] if net == "loop_p" else members[0]
         cell.via(riser, height, "met2", "met3", vertical=False, alone=False)
-        logic.riser(riser, height, LEVEL[1 if net == "sc_node" else 2], net)
+        logic.riser(riser, height, LEVEL[2 if net == "sc_node" else 3], net)
         pins[net] = riser
     x += length(GM_WIDE_FINGERS + 2, GM[1]) + 0.8
 
@@ -415,7 +415,7 @@ def loop(logic):
     logic.riser(drains[0], P_BOTTOM + 0.3, track_y("loop_n"), "loop_n")
     bias = [mirror.strip_x(index) for index, net in enumerate(strips) if net == "bias"][-1]
     logic.strip(bias, P_BOTTOM + 1.2)
-    logic.riser(bias, LEVEL[3], track_y("bias"), "bias")
+    logic.riser(bias, LEVEL[1], track_y("bias"), "bias")
     pins["bias"] = bias
     pins["mirror_end"] = LEFT + length(len(gates), MIRROR[1])
 
@@ -575,11 +575,11 @@ def capacitors(cell, pins):
     mim(cell, filter_x, CAP_Y + PLATE, CFILTER, CFILTER)
     filter_right = filter_x + CFILTER + PLATE
     cell.box("met3", sc_right - PLATE, CAP_Y, filter_x, CAP_Y + CFILTER + 2 * PLATE)
-    climb(cell, pins["sc_node"], filter_x + CFILTER / 2, LEVEL[1], CAP_Y + PLATE + 1)
+    climb(cell, pins["sc_node"], filter_x + CFILTER / 2, LEVEL[2], CAP_Y + PLATE + 1)
 
     loop_x = filter_right + CAP_GAP + PLATE
     mim(cell, loop_x, CAP_Y + PLATE, CLOOP, CLOOP)
-    climb(cell, pins["loop_p"], loop_x + CLOOP / 2, LEVEL[2], CAP_Y + PLATE + 1)
+    climb(cell, pins["loop_p"], loop_x + CLOOP / 2, LEVEL[3], CAP_Y + PLATE + 1)
     # its bottom plate down to the nwell tap
     supply_x = loop_x + CLOOP + 0.25
     cell.wire("met3", [(supply_x, sum(NTAP) / 2), (supply_x, CAP_Y + 0.3)])
@@ -587,7 +587,7 @@ def capacitors(cell, pins):
 
     balance_x = loop_x + CLOOP + PLATE + CAP_GAP + PLATE
     mim(cell, balance_x, CAP_Y + PLATE, CBALANCE, CBALANCE)
-    climb(cell, pins["bias"], balance_x + CBALANCE - 0.6, LEVEL[3], CAP_Y + PLATE + 1)
+    climb(cell, pins["bias"], balance_x + CBALANCE - 0.6, LEVEL[1], CAP_Y + PLATE + 1)
     # en_b onto its bottom plate
     enable_x = balance_x - 0.25
     cell.wire("met3", [(pins["en_b"], P_BOTTOM + 0.42), (pins["en_b"], LEVEL[0])])
