@@ -40,11 +40,16 @@ def centre_level(code):
 
 
 def level_inputs(levels):
-    """Differential DC levels, one a conversion, each moved 0.5 period after the
-    previous sampling instant with a 1 ns edge."""
+    """Differential DC levels, one a conversion, each moved one period after the
+    previous sampling instant with a 1 ns edge.
+
+    The input must hold until the sampling segments open, 0.5 period after the
+    sampling instant plus the logic delay. A step before that pushes the
+    floating top plates above vdd, and the reset PFETs leak their charge.
+    """
     points_p, points_n = [], []
     for conversion, level in enumerate(levels):
-        when = sample_time(conversion - 1) + bench.PERIOD / 2 if conversion else 0.0
+        when = sample_time(conversion - 1) + bench.PERIOD if conversion else 0.0
         for points, sign in ((points_p, 1), (points_n, -1)):
             value = COMMON + sign * level / 2
             if points:

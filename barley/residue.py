@@ -7,9 +7,10 @@ up to zero, so the integration sees the input itself as its residue: -16 LSB
 unless a bench asks for others. The interstage gain seen by the codes is then
 G = 16 * V2 / dV32, where V2 is the stage-2 top-plate differential after an
 integration and dV32 the step of the stage-2 32-unit capacitor, and the
-stage-2 result is D2s = 32 * V2 / dV32 LSB. The arrays are symmetric and the
-run has no mismatch, so there is no offset term. The first frame warms the
-current DAC up to its periodic state and is not used.
+stage-2 result is D2s = 32 * V2 / dV32 LSB. The drawn amplifier and mismatch
+add an offset, so benches that judge the gain integrate each code at -16 and
++16 LSB and take the slope. The first frame warms the current DAC up to its
+periodic state and is not used.
 """
 
 import numpy as np

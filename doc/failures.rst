@@ -224,8 +224,41 @@ mismatch the amplifier's offset of 1 to 6 LSB then spread the trimmed gain
 by up to 35%, and on the extracted blocks at ff_hot even the nominal path has
 an offset of about 1.4 LSB (transfer bench, CI run), which put the code that
 the converter benches predicted about 9% high (gain 8.73 at code 17, against
-code 4 from the two-sign trim bench). The trim search and the converter
-benches' prediction now take G as the slope between -16 and +16 LSB. The
-64-code gain bench behind residue_gain still uses the one residue, so its
-figures at ff_hot carry this offset; it needs the same change, which doubles
-its frames, and is open.
+code 4 from the two-sign trim bench). The trim search, the converter
+benches' prediction and the 64-code gain bench now take G as the slope
+between -16 and +16 LSB. The gain bench runs every code at both residues in
+eight runs of eight codes.
+
+Enable edge on the loop node
+----------------------------
+
+On the extracted current DAC, loop_n averaged over each clock period moved
+6.2 to 7.6 mV once a conversion at every corner and crossing, against 0.05 to
+0.25 mV on the schematic. Removing the extracted capacitors one by one from
+the netlist showed the cause: 0.73 fF from en_b to loop_p, where the en_b
+route to the balance capacitor ran on metal 4 beside the loop_p route for
+about 11 um. A 1.8 V edge on it kicked the loop's PMOS gate by about 6 mV. The
+loop_p route now runs on the highest metal-4 level with the bias and sc_node
+routes between it and en_b (0.02 fF left), and the loop capacitor went from
+10 x 10 to 14 x 14 um, which halves what the bias line still couples through
+the mirror. The ripple is 0.29, 0.35 and 0.22 mV at tt, ss_cold and ff_hot
+and 0.23 to 0.36 mV at the nine crossings (reference_stability, extracted
+DAC, design runs). With the kick gone the window current at code 32 fell from
+73 to 71 uA at tt, so every corner trims a few codes higher.
+
+Input step before the segments open
+-----------------------------------
+
+The DC and overrange benches moved the input with a 1 ns edge starting at
+7.0, the clock edge on which track falls. The segments open only a logic
+delay and the bootstrap's turn-off later, so the bottom plates followed the
+first part of the step while the top plates floated. A 0.5 V step a side
+pushed one top plate to 2.15 V at ff_hot, its 32 um reset PFET conducted
+backwards and took about 3 mV of the sample. The conversion that suffered was
+the one whose tracking the step ended: the mid-scale conversion after +1.0 V
+read 509 because the step to -1.0 V began at its own 7.0 (overrange bench,
+ff_hot). The converter needs its input held until the segments open, as the
+plan's timing has it. The benches now move the input one period after the
+sampling instant, at 7.5, and the mid-scale conversions read 513 and 513 at
+ff_hot and 512 and 512 at ss_cold (overrange bench, design runs, extracted
+amplifier and DAC). The hold time is in the README's use section.
