@@ -19,6 +19,14 @@ reset holds both top plates at vdd. The sample is taken when the reset opens
 at 6.5. At 7.0 the segments open and every bottom plate goes to its starting
 level, so each top plate drops to vdd - alpha1 * (vin - 0.4 V).
 
+Between 6.5 and the opening of the segments the top plates float and follow
+the input. The input must therefore hold until the segments are open, about
+0.75 ns after the clock edge at 7.0 at ff_hot (logic delay and the bootstrap's
+turn-off, overrange bench) and longer at the slow corners. A large
+step inside that window lifts one top plate above vdd, and its reset PFET
+then leaks part of the sample (design failure notes). A band-limited input
+moves far too little in that time to matter.
+
 Both arrays use split capacitors. Every capacitor is two equal halves, one
 starting at vref and one at ground, so the array starts at mid-code. A
 decision moves one half on each side in opposite directions, so the top-plate
@@ -218,12 +226,17 @@ Benches and simulator settings
 
 Every converter bench drives the input through 50 ohm a side, the clock
 through 50 ohm with 100 ps edges, the supply through 1 ohm and vref through
-10 ohm onto the core's 40 pF. The benches that need a current-DAC code find it
+10 ohm onto the core's 40 pF. Level and overrange benches move the input at 7.5, one
+period after the sampling instant. The benches that need a current-DAC code find it
 first on the residue path alone: the gain at codes 8, 32 and 56 in one run, each
 as the slope between residues of -16 and +16 LSB, and a parabola through them. On the 64-code curve of the gain bench at tt
 (schematic, with the earlier 145 fF integration capacitors) the parabola was
 within 0.05% at every code.
 The trim bench then measures the predicted code and its neighbours.
+
+The gain bench integrates every one of the 64 codes at -16 and at +16 LSB, in
+eight runs of eight codes, and takes G from the slope, so the path's offset
+does not read as gain.
 
 The residue path (gain bench and the trim search) is the core without its
 sequencer, driven by bench sources at the sequencer's own timing: every
@@ -250,8 +263,8 @@ schematic's 67 instances. ``make layout`` therefore folds the extraction
 one instance with m and mult equal to their count, shorted dummies are
 dropped, and every extracted capacitor is kept. signoff simulates the folded
 netlist through the DAC's ``extracted`` key, which must match the schematic
-and hold Magic's capacitance. One whole-converter conversion now costs about
-57 s of one core at tt (``make sine``).
+and hold Magic's capacitance. One whole-converter conversion costs about
+19 s of one core at tt (sine bench, design run on this machine).
 
 Changes from the thesis
 -----------------------
