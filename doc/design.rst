@@ -21,8 +21,8 @@ level, so each top plate drops to vdd - alpha1 * (vin - 0.4 V).
 
 Between 6.5 and the opening of the segments the top plates float and follow
 the input. The input must therefore hold until the segments are open, about
-0.75 ns after the clock edge at 7.0 at ff_hot (logic delay and the bootstrap's
-turn-off, overrange bench) and longer at the slow corners. A large
+0.75 ns after the clock edge at 7.0 at ff_hot and 1.5 ns at ss_cold (logic
+delay and the bootstrap's turn-off, overrange bench decks). A large
 step inside that window lifts one top plate above vdd, and its reset PFET
 then leaks part of the sample (design failure notes). A band-limited input
 moves far too little in that time to matter.
