@@ -180,10 +180,18 @@ Blocks
        stage-2 unit cells, 10 x 10 um filter and loop capacitors, a
        non-overlap phase generator, and an LVT-sensed start-up device that
        is off at every corner once the DAC bias is up. The DAC is
-       I = Iunit * (88 + code) with the code bits switching the sink drains,
-       so a code change does not disturb the bias line.
-     - about 46 uA at code 32 at tt (startup bench); best code 11 at ff_hot
-       and 46 at ss_cold (gain bench, schematic, design runs of this step)
+       I = Iunit * (84 + code) from 0.5/12 um sinks. Each bit steers its
+       sinks' drains to the common node or, while off, to a spill follower,
+       so every sink makes the same move at every code and a code change
+       does not disturb the bias line. A MOS capacitor of the sinks' length,
+       driven against the enable, takes back the charge that the sinks hand
+       to the bias line when the enable turns them on.
+     - largest step 1.23 to 1.25 % over five seeds at tt, span 1.77 to 1.81
+       (dac_mismatch bench); best code 21 at tt, 9 at ff_hot and 29 at
+       ss_cold (trim bench); bias within 2 % 0.37 to 0.42 us after the
+       supply ramp (startup bench), all extracted; from vdd 53 uA drawn
+       and 39 uA as schematic at its trim code at tt, DAC alone (18.7 uA
+       for the 0.5/1 um schematic)
    * - cdac2
      - The same split switching as stage 1 with 1 x 1 um MIM halves, a NAND
        and a NOR per flip, and an LVT vref switch of 2.2 um on the 85 fF MSB
@@ -205,13 +213,18 @@ metal 3. The drain switches, dumps and precharge devices are mirrored about
 the pair's axis, and the two 16 x 16 um integration capacitors sit side by
 side on one vss plate, symmetric about the same axis (1050 um2).
 
-In the current DAC the 151 sink units of 0.5/1 um (the base and the six
-binary groups) share source strips in rows, the lower half being the point
-image of the upper half, so every group's centroid is the array's centre,
-with dummy rows and row-end dummies. The loop's gm device is one finger of
-the amplifier's pair and the degenerated side four such fingers, each with
+In the current DAC the 179 sink units of 0.5/12 um (the base, the diode and
+the six binary groups) share source strips in rows of four pairs, the lower
+half being the point image of the upper half, so every group's centroid is
+the array's centre, with dummy rows and row-end dummies. Each row's drain
+tracks run out to the buses with a vss shield between neighbours, because
+the common and spill sides move apart during the window and the 114 fF
+between the unshielded common and drain5 tracks bent the steps. The balance capacitor is a row of ten
+2/12 um fingers under the array. The loop's gm device is one finger of the
+amplifier's pair and the degenerated side four such fingers, each with
 tied dummies. The switched capacitor is 40 1 x 1 um MIM halves, the
-stage-2 unit cell (about 3600 um2).
+stage-2 unit cell. The long units make the DAC about 22200 um2, six times
+its size with 0.5/1 um units.
 
 Benches and simulator settings
 ------------------------------

@@ -99,6 +99,48 @@ loop current. The gain at code 32 then rose by about 5% instead of holding,
 ff_hot's best code fell to 1 (gain 7.92 at code 0) and its largest step grew
 to 1.22%, so the change was taken back. The step stays on the pending list.
 
+Current-DAC steps above 1.35 %
+------------------------------
+
+With 0.5/1 um sinks the largest current step between neighbouring codes was
+1.53 to 2.36 % over five seeds against 1.35 % (dac_mismatch bench,
+schematic), and 1.48 % without mismatch. Besides the units' mismatch, the
+sinks of an off bit sat in triode with their drains at ground. The charge
+that the sinks hand to the bias line when en rises therefore grew with the
+code, and the capacitor balanced at code 32 left the curve bent (span 2.08
+where the unit counts give 1.72). An off bit now steers its sinks into a
+spill follower during en, so every sink makes the same move at every code,
+and a MOS capacitor of the sinks' length on the bias line, driven against
+en, takes that charge back. The units are 0.5/12 um, with 84 base units and
+four bias copies into 32 diode units to keep start-up near 0.4 us.
+
+The drawn DAC showed three more effects, each at the steps where bit 0 or a
+carry changes. The first spill node sat at vdd behind NMOS switches that
+could pass only about 1 V, so the idle drains crept up through the window
+and coupled into the common side (3.5 to 5.1 %, extracted, 0.5/16 um
+units). The spill node is now an NMOS follower a threshold below vdd. Then
+the common and drain5 tracks, side by side through every row, had 114 fF
+between them, and neighbouring drain tracks now have a vss shield between
+them. Last, the tail was still charging the common side when the window
+opened. 0.5/16 um units met the row on the schematic (1.19 to 1.22 %) but
+not drawn, where their channel charge slowed the tail and bit 0 carries
+about 20 fF of wiring for its one unit. 0.5/8 um units settled in time
+(1.27 % nominal, extracted) but one schematic seed gave 1.37 %. With
+0.5/12 um units the drawn DAC gives 1.23 to 1.25 % over the five seeds.
+
+The balance capacitor's driver first had a fast pfet. When en falls the
+drains take about 10 ns to come down, and the fast release doubled the
+bias line's swing (108 against 57 mV peak to peak) and raised
+reference_ripple to 0.65 and 0.88 mV at tt and ff_hot (extracted). The pfet
+is now 0.42/1 um, and the ripple is 0.33, 0.29 and 0.27 mV at tt, ss_cold
+and ff_hot.
+
+On the residue path bit 0 still moves the gain more than its one unit
+should: 1.7 % from code 20 to 21 at tt and 2.6 % from 28 to 29 at ss_cold
+(trim bench, extracted), against about 0.7 %, while no current step in
+the dac_mismatch bench exceeds 1.25 %. Bit 0's wiring is the likely cause,
+and this is open.
+
 Amplifier headroom at slow, hot and low supply
 ----------------------------------------------
 

@@ -1,5 +1,7 @@
 """Current DAC layout: the sink array at the bottom, the loop, phases and switches above it, the capacitors on top."""
 
+import math
+
 from devices import CONTACTED, Cell, mos, tap, mim
 
 # loop sizes, as in the schematic
@@ -9,7 +11,7 @@ GM_WIDE_FINGERS = 4         # xgm_wide
 MIRROR = (2, 1)             # w, l of one PMOS unit of xmirror_n, xmirror_p and xcopy
 MIRROR_N = 4
 MIRROR_P = 1
-COPY = 1
+COPY = 4
 START_LOAD = (0.42, 20)
 START_SENSE = (2, 0.5)      # LVT
 START = (0.42, 0.5)
@@ -18,31 +20,35 @@ CLOOP = 14                  # side of each MIM, um
 CFILTER = 10
 CBALANCE = 2.85
 SC_UNITS = 40               # 1 x 1 um halves of the switched capacitor
-DIODE = 8                   # units of xdiode in the sink array
+DIODE = 32                  # units of xdiode in the sink array
 
 # DAC sizes
-UNIT = (0.5, 1.0)
-BASE = 88
+UNIT = (0.5, 12.0)
+BASE = 84
 BITS = [("drain5", 32), ("drain4", 16), ("drain3", 8), ("drain2", 4), ("drain1", 2), ("drain0", 1)]
 BIT_SWITCH = [2, 1, 0.5, 0.42, 0.42, 0.42]
 ENABLE_SWITCH = (2, 2)      # w of each finger, fingers
+SPILL_SWITCH = 2
+BALANCE = (2.0, 10)         # w of each finger, fingers, at the unit's length
+BALANCE_DRIVER = (2, (0.42, 1))     # nfet w, pfet w and l
 
 # sink rows, relative to the bottom of each row's substrate tap
 RAIL = 0.41
 DIFF = 1.31
 HEAD = DIFF - 0.405                    # bias track over the gate contacts, below the row
-CHANNEL = DIFF + UNIT[0] + 0.6         # first drain track, above the row
+CLEAR = 0.6                            # from the diffusion up to the first drain track
 TRACK = 0.45
 ISLAND_GAP = 1.0                       # keeps the fingers on one pitch across a break
-TRACK_ORDER = ["common"] + [net for net, _ in BITS]
+TRACK_ORDER = ["common"] + [net for net, _ in BITS] + ["balance"]
 PITCH = UNIT[1] + CONTACTED
+ROW_PAIRS = 4                          # pairs of units in a full row, the fewest that fit the centre row
+TOP = 11.0                             # base of the top dummy row, under the drain jogs
+BUS_PITCH = 2.0
 
-# buses beside the array: bias on the left, the drains on the right
+# vss spine of the logic and capacitors; the array has its own at its left end
 SPINE = -24.4
-BIAS_BUS = -23.6
-COMMON_BUS = 25.0
-DRAIN_BUS = 25.9
-JOG = 16.0
+JOG = 13.1
+JOG_PITCH = 0.9
 
 # logic strip: nfets hang from N_TOP with heads above, pfets stand on P_BOTTOM with heads below
 PTAP = (19.0, 19.41)
@@ -72,6 +78,7 @@ TRACKS = {
     "loop_p": 4, "phase1": 4,
     "clk": 5,
     "bias": 6,
+    "spill": 7,
 }
 
 
@@ -92,30 +99,31 @@ def halves():
     return counts
 
 
-def row_pairs():
-    """Pairs in a full row: the fewest that keep the centre row no longer than a full one."""
-    slots = sum(halves().values())
-    pairs = 1
-    while 2 * length(2 * (slots - 2 * pairs) + 3, UNIT[1]) + length(3, UNIT[1]) + 2 * ISLAND_GAP \
-            > length(2 * pairs + 2, UNIT[1]):
-        pairs += 1
-    return pairs
+def row_length(fingers):
+    return length(fingers, UNIT[1])
+
+
+def centre_fits(left):
+    """A centre row with this many pairs each side is no longer than a full row."""
+    return 2 * row_length(2 * left + 3) + row_length(3) + 2 * ISLAND_GAP <= row_length(2 * ROW_PAIRS + 2)
 
 
 def assign():
-    """Pairs of units by net for the upper half of the array (two full rows, then the left part of
-    the centre row), dealt in proportion so that every net is spread along the rows. The lower half
-    is the point image, so every net's centroid is the array's centre."""
+    """Pairs of units by net for the upper half of the array (the full rows from the top, then the left
+    part of the centre row), dealt in proportion so that every net is spread along the rows. The lower
+    half is the point image, so every net's centroid is the array's centre."""
     counts = halves()
     slots = sum(counts.values())
-    pairs = row_pairs()
+    rows = slots // ROW_PAIRS
+    assert centre_fits(slots - rows * ROW_PAIRS), "the centre row is longer than a full one"
     dealt = {net: 0 for net in counts}
     order = []
     for count in range(1, slots + 1):
         net = max(counts, key=lambda name: (counts[name] * count / slots - dealt[name], counts[name]))
         dealt[net] += 1
         order.append(net)
-    return order[:pairs], order[pairs:2 * pairs], order[2 * pairs:]
+    full = [order[index * ROW_PAIRS:(index + 1) * ROW_PAIRS] for index in range(rows)]
+    return full, order[rows * ROW_PAIRS:]
 
 
 def paired(nets):
@@ -146,57 +154,70 @@ def tie(cell, device, strips, gates, edge, head):
 
 
 class Sinks:
-    """The sink array, in rows of 0.5/1 um units that share source strips. The gates are contacted
-    below each row, where the bias track sees only source strips, and the drains leave above it on
-    tracks that run right to the buses. The bias track runs left to its bus."""
+    """The sink array, in rows of long units that share source strips. The gates are contacted below
+    each row, where the bias track sees only source strips, and the drains leave above it on tracks
+    that run right to the buses. The bias track runs left to its bus. The balance device is a row of
+    its own under the bottom dummy row."""
 
-    def __init__(self, cell, bus):
+    def __init__(self, cell):
         self.cell = cell
-        self.bus = bus
         self.low = {}
         self.runs = {}
-        upper, middle, centre = assign()
-        full = [["vss"] + paired(nets)[0] + ["vss"] for nets in (upper, middle)]
-        gates = ["vss"] + ["bias"] * 2 * len(upper) + ["vss"]
-        self.rows = {2: [(full[0], gates)], 1: [(full[1], gates)],
-                     -1: [mirrored((full[1], gates))], -2: [mirrored((full[0], gates))]}
+        full, centre = assign()
+        self.count = len(full)
+        self.half = row_length(2 * ROW_PAIRS + 2) / 2
+        self.spine = -self.half - 1.0
+        # buses: bias on the left, common and the drains on the right, spread against coupling
+        self.bus = {"bias": -self.half - 0.2, "common": self.half + 1.6}
+        for index, net in enumerate([net for net, _ in BITS] + ["balance"]):
+            self.bus[net] = self.half + 1.6 + BUS_PITCH * (index + 1)
+        gates = ["vss"] + ["bias"] * 2 * ROW_PAIRS + ["vss"]
+        self.rows = {}
+        for index, nets in enumerate(full):
+            row = (["vss"] + paired(nets)[0] + ["vss"], gates)
+            self.rows[self.count - index] = [row]
+            self.rows[index - self.count] = [mirrored(row)]
         # centre row: bit 1's two units at the inner ends, bit 0 alone in the middle
         strips, gates = paired(centre)
         # dummies at the outer ends bring the centre row to the others' length
-        spare = length(2 * len(upper) + 2, UNIT[1]) - 2 * length(len(gates) + 3, UNIT[1]) - length(3, UNIT[1]) \
-            - 2 * ISLAND_GAP
+        spare = row_length(2 * ROW_PAIRS + 2) - 2 * row_length(len(gates) + 3) - row_length(3) - 2 * ISLAND_GAP
         outer = 1 + int(spare / 2 / PITCH)
         left = (["vss"] * outer + strips + ["drain1", "drain1"], ["vss"] * outer + gates + ["bias", "drain1"])
         island = (["drain0", "drain0", "vss", "vss"], ["drain0", "bias", "vss"])
         self.rows[0] = [left, island, mirrored(left)]
         self.tracks = {row: [net for net in TRACK_ORDER if any(net in part[0] for part in parts)]
                        for row, parts in self.rows.items()}
-        self.pitch = CHANNEL + TRACK * (max(map(len, self.tracks.values())) - 1) + 0.43
+        self.pitch = DIFF + UNIT[0] + CLEAR + 2 * TRACK * (max(map(len, self.tracks.values())) - 1) + 0.43
+        self.bottom = self.base(-self.count - 1) - (DIFF + BALANCE[0] + CLEAR + 0.43)
 
     def base(self, row):
-        return row * self.pitch
+        return TOP + (row - self.count - 1) * self.pitch
 
     def draw(self, right):
-        for row in range(-3, 4):
+        for row in range(-self.count - 1, self.count + 2):
             y0 = self.base(row)
             if row in self.rows:
                 parts = self.rows[row]
-                sizes = [length(len(gates), UNIT[1]) for _, gates in parts]
+                sizes = [row_length(len(gates)) for _, gates in parts]
                 x = -(sum(sizes) + ISLAND_GAP * (len(parts) - 1)) / 2
-                for (strips, gates), size in zip(parts, sizes):
-                    self.part(row, x, strips, gates)
-                    x += size + ISLAND_GAP
+                for strips, gates in parts:
+                    self.part(y0, x, strips, gates, self.tracks[row])
+                    x += row_length(len(gates)) + ISLAND_GAP
+                self.shields(y0, len(self.tracks[row]))
             else:
                 self.dummy_row(y0)
-            tap(self.cell, "p", SPINE - 0.3, y0, right, y0 + RAIL)
+            tap(self.cell, "p", self.spine - 0.3, y0, right, y0 + RAIL)
+        fingers = BALANCE[1]
+        self.part(self.bottom, -self.half, ["balance"] * (fingers + 1), ["bias"] * fingers, ["balance"], BALANCE[0])
+        tap(self.cell, "p", self.spine - 0.3, self.bottom, right, self.bottom + RAIL)
+        self.cell.wire("met1", [(self.spine, self.bottom + 0.2), (self.spine, PTAP[1] - 0.2)], 0.4)
         self.buses()
 
-    def part(self, row, x, strips, gates):
+    def part(self, y0, x, strips, gates, tracks, w=UNIT[0]):
         cell = self.cell
-        y0 = self.base(row)
-        device = mos(cell, "n", x, y0 + DIFF, UNIT[0], UNIT[1], fingers=len(gates), head="bottom")
+        device = mos(cell, "n", x, y0 + DIFF, w, UNIT[1], fingers=len(gates), head="bottom")
         bottom = y0 + DIFF
-        top = bottom + UNIT[0]
+        top = bottom + w
         head = y0 + HEAD
         for index, net in enumerate(strips):
             sx = device.strip_x(index)
@@ -207,7 +228,7 @@ class Sinks:
                 height = head
                 cell.box("met1", sx - 0.115, height, sx + 0.115, bottom + 0.1)
             else:
-                height = y0 + CHANNEL + TRACK * self.tracks[row].index(net)
+                height = top + CLEAR + 2 * TRACK * tracks.index(net)
                 cell.box("met1", sx - 0.115, top - 0.1, sx + 0.115, height)
             cell.via(sx, height, "met1", "met2", vertical=False)
             self.reach(net, sx, height)
@@ -216,6 +237,15 @@ class Sinks:
                 cell.via(device.gate_x(index), head, "met1", "met2")
                 self.reach("bias", device.gate_x(index), head)
         tie(cell, device, strips, [net if net != "bias" else None for net in gates], bottom, "bottom")
+
+    def shields(self, y0, count):
+        """vss between neighbouring drain tracks, out to the spine. The common and spill sides move
+        apart during the window, and the 114 fF between the unshielded common and drain5 tracks bent
+        the steps."""
+        for index in range(count - 1):
+            y = y0 + DIFF + UNIT[0] + CLEAR + TRACK * (2 * index + 1)
+            self.cell.wire("met2", [(self.spine, y), (self.half, y)])
+            self.cell.via(self.spine, y, "met1", "met2", vertical=False, alone=False)
 
     def reach(self, net, x, y):
         key = (net, y)
@@ -230,8 +260,8 @@ class Sinks:
 
     def dummy_row(self, y0):
         cell = self.cell
-        fingers = 2 * row_pairs() + 2
-        device = mos(cell, "n", -length(fingers, UNIT[1]) / 2, y0 + DIFF, UNIT[0], UNIT[1], fingers=fingers, head="bottom")
+        fingers = 2 * ROW_PAIRS + 2
+        device = mos(cell, "n", -self.half, y0 + DIFF, UNIT[0], UNIT[1], fingers=fingers, head="bottom")
         bottom = y0 + DIFF
         for strip in device.strips:
             cell.box("met1", strip.left, y0 + RAIL - 0.1, strip.right, bottom + 0.1)
@@ -381,21 +411,24 @@ def loop(logic):
     pins["next"] = x + length(1, START[1]) + 0.6
 
     # mirrors: pairs share a drain strip, odd units sit alone at the row ends
-    units = {"bias": COPY, "loop_p": MIRROR_P, "loop_n": MIRROR_N}
+    units = {"loop_n": MIRROR_N, "loop_p": MIRROR_P, "bias": COPY}
     alone = [net for net, count in units.items() if count % 2]
     assert len(alone) <= 2
     pairs = [net for net, count in units.items() for _ in range(count // 2)]
     pairs = pairs[::2] + pairs[1::2][::-1]
-    if alone:
-        strips, gates = [alone[0], alone[0], "vdd"], [alone[0], "loop_p"]
+    # the diode-connected loop_p unit stays at the right end, next to its gate bar's tie
+    first = alone[0] if len(alone) == 2 else None
+    last = alone[-1] if alone else None
+    if first:
+        strips, gates = [first, first, "vdd"], [first, "loop_p"]
     else:
         strips, gates = ["vdd", "vdd"], ["vdd"]
     for net in pairs:
         strips += [net, "vdd"]
         gates += ["loop_p", "loop_p"]
-    if len(alone) == 2:
-        strips += [alone[1], alone[1]]
-        gates += ["loop_p", alone[1]]
+    if last:
+        strips += [last, last]
+        gates += ["loop_p", last]
     else:
         strips += ["vdd"]
         gates += ["vdd"]
@@ -413,9 +446,17 @@ def loop(logic):
     cell.wire("met2", [(drains[0], P_BOTTOM + 0.3), (drains[-1], P_BOTTOM + 0.3)])
     cell.via(drains[0], P_BOTTOM + 0.3, "met2", "met3", alone=False)
     logic.riser(drains[0], P_BOTTOM + 0.3, track_y("loop_n"), "loop_n")
-    bias = [mirror.strip_x(index) for index, net in enumerate(strips) if net == "bias"][-1]
-    logic.strip(bias, P_BOTTOM + 1.2)
+    # the copy's drains joined on met2 and carried over the last loop_n strip to a clear riser
+    copies = [mirror.strip_x(index) for index, net in enumerate(strips) if net == "bias"]
+    for sx in copies:
+        cell.via(sx, P_BOTTOM + 1.2, "met1", "met2", vertical=False)
+    bias = drains[-1]
+    cell.wire("met2", [(copies[0], P_BOTTOM + 1.2), (bias, P_BOTTOM + 1.2)])
+    cell.via(bias, P_BOTTOM + 1.2, "met2", "met3", alone=False)
     logic.riser(bias, LEVEL[1], track_y("bias"), "bias")
+    # one met2 pad over the sense column's via and the riser's, which stand too close for a notch
+    gate = sense.gate_x(0)
+    cell.box("met2", min(gate, bias) - 0.13, track_y("bias") - 0.16, max(gate, bias) + 0.185, track_y("bias") + 0.16)
     pins["bias"] = bias
     pins["mirror_end"] = LEFT + length(len(gates), MIRROR[1])
 
@@ -521,21 +562,54 @@ def switches(logic, x, pins):
     logic.column(enable.gate_x(fingers // 2), "en_d", "n")
     x += length(fingers, 0.15) + 0.6
 
+    # spill follower. Its drain steps right under the row and climbs to the nwell tap on met3,
+    # because its gate column leaves no room for met1.
+    spill = logic.device("n", x, SPILL_SWITCH, 0.15, ["spill", "supply"], ["en_d"])
+    logic.column(spill.gate_x(0), "en_d", "n")
+    logic.strip(spill.strip_x(0), N_TOP - SPILL_SWITCH / 2)
+    logic.riser(spill.strip_x(0), N_TOP - SPILL_SWITCH / 2, track_y("spill"), "spill")
+    drain, step, low = spill.strip_x(1), spill.strip_x(1) + 0.9, N_TOP - SPILL_SWITCH - 0.5
+    cell.wire("met1", [(drain, N_TOP - SPILL_SWITCH / 2), (drain, low), (step, low)], 0.23)
+    cell.via(step, low, "met1", "met3", alone=False)
+    logic.riser(step, low, sum(NTAP) / 2, "vdd", False)
+    cell.via(step, sum(NTAP) / 2, "met1", "met3", alone=False)
+    x = step + 0.6
+
+    # balance driver, its output down to the jogs like a bit's drain
+    n_w, (p_w, p_l) = BALANCE_DRIVER
+    pull_down = logic.device("n", x, n_w, 0.15, ["balance", "vss"], ["en_d"])
+    pull_up = logic.device("p", x, p_w, p_l, ["balance", "vdd"], ["en_d"])
+    logic.column(pull_down.gate_x(0), "en_d", "n")
+    logic.column(pull_up.gate_x(0), "en_d", "p")
+    drain = pull_down.strip_x(0)
+    logic.strip(drain, N_TOP - n_w / 2)
+    logic.strip(drain, P_BOTTOM + p_w / 2)
+    logic.riser(drain, N_TOP - n_w / 2, P_BOTTOM + p_w / 2, "balance", False)
+    cell.wire("met1", [(drain, N_TOP - n_w / 2), (drain, DRAIN_VIA)], 0.23)
+    logic.strip(drain, DRAIN_VIA)
+    pins["balance"] = drain
+    x += length(1, p_l) + 0.6
+
+    # each bit steers its sinks to common or to spill
     for bit, width in zip(range(5, -1, -1), BIT_SWITCH):
         name = f"code{bit}"
         TRACKS[name + "_b"] = TRACKS["en_b"]
         TRACKS[name + "_d"] = TRACKS["en_d"]
         inverter(logic, x, (0.42, 0.42), name, name + "_b", label=name)
         inverter(logic, x + 1.2, (0.42, 0.42), name + "_b", name + "_d")
-        switch = logic.device("n", x + 2.4, width, 0.15, [f"drain{bit}", "common"], [name + "_d"])
+        spill = logic.device("n", x + 2.4, width, 0.15, ["spill", f"drain{bit}"], [name + "_b"])
+        switch = logic.device("n", x + 3.4, width, 0.15, [f"drain{bit}", "common"], [name + "_d"])
+        bridge(cell, spill, switch, N_TOP, width, "n")
+        logic.column(spill.gate_x(0), name + "_b", "n")
         logic.column(switch.gate_x(0), name + "_d", "n")
-        logic.strip(switch.strip_x(1), N_TOP - width / 2)
-        logic.riser(switch.strip_x(1), N_TOP - width / 2, track_y("common"), "common")
+        for device, index, net in ((spill, 0, "spill"), (switch, 1, "common")):
+            logic.strip(device.strip_x(index), N_TOP - width / 2)
+            logic.riser(device.strip_x(index), N_TOP - width / 2, track_y(net), net)
         drain = switch.strip_x(0)
         cell.wire("met1", [(drain, N_TOP - width / 2), (drain, DRAIN_VIA)], 0.23)
         logic.strip(drain, DRAIN_VIA)
         pins[f"drain{bit}"] = drain
-        x += 3.5
+        x += 4.9
     return x
 
 
@@ -600,26 +674,24 @@ def capacitors(cell, pins):
 
 def draw(layout):
     cell = Cell(layout, "current_dac")
-    bus = {"bias": BIAS_BUS, "common": COMMON_BUS}
-    for index, (net, _) in enumerate(BITS):
-        bus[net] = DRAIN_BUS + 0.9 * index
-    right = bus["drain0"] + 0.6
+    sinks = Sinks(cell)
+    bus = sinks.bus
+    right = bus["balance"] + 0.6
 
     logic = Logic(cell)
     pins = loop(logic)
     x = phases(logic, pins["next"], pins)
     x = switches(logic, x, pins)
-    assert x < COMMON_BUS, "the switches run into the buses"
+    assert x < bus["common"], "the switches run into the buses"
     logic.implants()
 
-    sinks = Sinks(cell, bus)
     sinks.draw(right)
 
     # buses from the array: bias and common straight up to their tracks, the drains through a jog each
     for net in ("bias", "common"):
         logic.riser(bus[net], sinks.low[net], track_y(net), net)
-    for index, (net, _) in enumerate(BITS):
-        jog = JOG + TRACK * index
+    for index, net in enumerate([net for net, _ in BITS] + ["balance"]):
+        jog = JOG + JOG_PITCH * index
         cell.wire("met3", [(bus[net], sinks.low[net]), (bus[net], jog)])
         cell.via(bus[net], jog, "met2", "met3", vertical=False, alone=False)
         cell.wire("met2", [(bus[net], jog), (pins[net], jog)])
@@ -627,13 +699,14 @@ def draw(layout):
         cell.wire("met3", [(pins[net], jog), (pins[net], DRAIN_VIA)])
     logic.tracks()
 
-    right = max(right, capacitors(cell, pins))
+    # on a 10 nm grid, so the tap's centred contacts land on the 5 nm grid
+    edge = math.ceil(max(x, capacitors(cell, pins)) * 100) / 100
 
-    # rails, wells and the spine
-    tap(cell, "p", SPINE - 0.3, PTAP[0], right, PTAP[1])
-    tap(cell, "n", LEFT - 0.6, NTAP[0], right, NTAP[1])
-    cell.box("nwell", LEFT - 0.9, P_BOTTOM - 0.35, right + 0.3, START_ROW + START_LOAD[0] + 0.3)
-    cell.wire("met1", [(SPINE, sinks.base(-3) + 0.2), (SPINE, CAP_Y + 0.2)], 0.4)
+    # rails, wells and the spines
+    tap(cell, "p", sinks.spine - 0.3, PTAP[0], right, PTAP[1])
+    tap(cell, "n", LEFT - 0.6, NTAP[0], edge, NTAP[1])
+    cell.box("nwell", LEFT - 0.9, P_BOTTOM - 0.35, edge + 0.3, START_ROW + START_LOAD[0] + 0.3)
+    cell.wire("met1", [(SPINE, PTAP[0] + 0.2), (SPINE, CAP_Y + 0.2)], 0.4)
     cell.label("met1", "vss", SPINE, PTAP[0] + 0.2)
-    cell.label("met1", "vdd", right - 0.5, sum(NTAP) / 2)
+    cell.label("met1", "vdd", edge - 0.5, sum(NTAP) / 2)
     return cell.cell

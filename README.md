@@ -33,10 +33,10 @@ The CI run of this step did not finish within the session (see below), so severa
 
 | Row (specification) | Limit | Figure | Corner | Bench (run) | Source |
 |---|---|---|---|---|---|
-| residue_gain: best \|G/8 - 1\| | at most 1 % | 0.003 % (code 27), 0.030 % (code 4); ss_cold 0.113 % (code 49) with 42 switched-capacitor halves, not rerun with 40 | tt, ff_hot, ss_cold | trim (design) | extracted |
+| residue_gain: best \|G/8 - 1\| | at most 1 % | 0.602 % (code 21), 0.338 % (code 9), 0.010 % (code 29) | tt, ff_hot, ss_cold | trim (design) | extracted |
 | residue_noise: .noise estimate | at most 200 uV rms | 102.2, 87.5, 122.9 uV rms | tt, ss_cold, ff_hot | noise (CI) | extracted |
 | sine_typical: SNDR, 4.69 MHz, -0.5 dBFS, 32 points | at least 56 dB | 62.06 dB (SFDR 65.5 dB, code 28) | tt | `make sine` on a fresh clone | extracted amplifier and DAC, with the sequencer |
-| power: supplies and vref, plus routed logic | at most 500 uW | analog 163.1 uW; synthesized sequencer 564 uW (not routed) | tt | `make sine`; logic (CI) | as above; logic synthesized |
+| power: supplies and vref, plus routed logic | at most 500 uW | analog 163.1 uW before the current DAC's spill and balance change, which adds 37 uW as schematic and 62 uW drawn (DAC alone at its trim code; `make sine` not rerun); synthesized sequencer 564 uW (not routed) | tt | `make sine`; logic (CI) | as above; logic synthesized |
 | logic_reset: unknown outputs after reset | 0 | 0 | - | logic (CI) | RTL in Icarus |
 
 The dc_levels, supply_rejection, bias_startup, stage1_settling and stage2_hold rows were met on the schematics
@@ -55,12 +55,12 @@ whole sign-off run with `make curves`; no run of this step finished that bench, 
 | stage1_weights, stage2_weights: 5 seeds | at most 0.125 LSB | 0.078 and 0.016 LSB | array_weights (design) | schematic arrays |
 | comparator_offset (5 seeds, tt), comparator_decision (ss_cold) | 16 mV, 2 ns | 11.2 mV (46 mV before the resize), 0.84 ns | comparator_offset (design) | schematic |
 | amp_offset: 5 seeds | at most 16 LSB | 1.0 to 5.9 LSB | amp_offset (CI) | extracted amplifier and DAC |
-| dac_span: I(63)/I(0) | at least 1.7 | 2.04, 2.03, 2.06 | dac_mismatch (CI, signoff/current_dac.toml) | extracted DAC |
+| dac_span: I(63)/I(0) | at least 1.7 | 1.78, 1.77, 1.81 | dac_mismatch (design, signoff/current_dac.toml) | extracted DAC |
 | overrange_clip, overrange_recovery | 0 codes, 2 LSB | ff_hot: 1023 and 0 exact; 508 and 513 after them, 4 LSB: pending (ss_cold met in a design run before the top-plate change) | overrange (CI) | extracted amplifier and DAC |
 | residue_linearity: departure at +-48 LSB | at most 4 % | 2.16, 2.37, 1.85 % | transfer (CI) | extracted amplifier and DAC |
-| reference_window_spread | at most 0.1 % | 0.055, 0.058, 0.052 % (CI); 0.03 to 0.09 % at the nine crossings | reference_stability (CI, `make crossings`) | extracted DAC |
-| reference_ripple | at most 0.6 mV | 6.9, 6.2, 7.2 mV (CI), 6.5 to 7.6 mV at the crossings, repeating every conversion: pending | reference_stability (`make crossings`) | extracted DAC |
-| dac_step: 5 seeds | at most 1.35 % | 1.53 to 2.36 % (schematic, design); 2.53, 2.08 % at seeds 1 and 2 (extracted, CI): pending | dac_mismatch | schematic and extracted DAC |
+| reference_window_spread | at most 0.1 % | 0.040, 0.038, 0.043 % (design); 0.03 to 0.09 % at the nine crossings before the spill change | reference_stability (design, `make crossings`) | extracted DAC |
+| reference_ripple | at most 0.6 mV | 0.33, 0.29, 0.27 mV (design); 6.5 to 7.6 mV at the crossings before the en_b and spill changes: pending | reference_stability (design, `make crossings`) | extracted DAC |
+| dac_step: 5 seeds | at most 1.35 % | 1.23 to 1.25 %, every step positive (1.53 to 2.36 % with the 0.5/1 um units) | dac_mismatch (design) | extracted DAC |
 
 | Design figure | Value | Run |
 |---|---|---|
@@ -80,7 +80,7 @@ one core each, against 20 s on the first build's schematics) account for it.
 
 The drawn blocks, from `make layout-png`:
 
-| residue_amp (1050.5 um2) | current_dac (3534.5 um2) |
+| residue_amp (1050.5 um2) | current_dac (22234 um2) |
 |---|---|
 | ![residue amplifier layout](doc/img/residue_amp.png) | ![current DAC layout](doc/img/current_dac.png) |
 
