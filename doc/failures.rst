@@ -135,11 +135,16 @@ reference_ripple to 0.65 and 0.88 mV at tt and ff_hot (extracted). The pfet
 is now 0.42/1 um, and the ripple is 0.33, 0.29 and 0.27 mV at tt, ss_cold
 and ff_hot.
 
-On the residue path bit 0 still moves the gain more than its one unit
-should: 1.7 % from code 20 to 21 at tt and 2.6 % from 28 to 29 at ss_cold
-(trim bench, extracted), against about 0.7 %, while no current step in
-the dac_mismatch bench exceeds 1.25 %. Bit 0's wiring is the likely cause,
-and this is open.
+On the residue path the gain steps between neighbouring codes are uneven:
+1.7 % from code 20 to 21 at tt and 2.6 % from 28 to 29 at ss_cold (trim
+bench, extracted), against about 0.7 % for one unit, while no current step
+in the dac_mismatch bench exceeds 1.25 %. The long units' gate load gives
+the bias line a time constant of about 130 ns, and the residue path starts
+it from the reference run's average level and measures within the first
+microsecond. At ss_cold the bias line averaged 0.879, 0.887, 0.890, 0.891
+and 0.892 V over frames 1 to 5 of the trim search, a drift of a few percent
+of current across the frames being compared. With five seeds the trimmed
+gain is still within 0.28 to 0.93 % of 8, and this is open.
 
 Amplifier headroom at slow, hot and low supply
 ----------------------------------------------

@@ -50,7 +50,7 @@ whole sign-off run with `make curves`; no run of this step finished that bench, 
 | Own row (signoff/barley.toml, crossings.toml, current_dac.toml) | Limit | Figure | Bench (run) | Source |
 |---|---|---|---|---|
 | gain_ss_hot_low, gain_ff_cold_high: trimmed \|G/8 - 1\| | at most 1 % | 0.000 % (code 52), 0.095 % (code 18) | trim (design, `make crossings`) | extracted |
-| gain_trim_mismatch: trimmed gain, 5 seeds | at most 1 % | 0.015, 0.124, 0.248, 0.283 % at seeds 1 to 4 (codes 33, 34, 5, 38); seed 5 had not finished (with 48 halves one seed missed at 9.6 %) | trim (CI) | extracted |
+| gain_trim_mismatch: trimmed gain, 5 seeds | at most 1 % | 0.279, 0.549, 0.545, 0.727, 0.928 % at seeds 1 to 5 (codes 23, 16, 16, 9, 17) | trim (design) | extracted |
 | topplate_max, stage1_tracking (ff_hot) | 1.95 V, 0.25 LSB | 1.929 V (2.553 V before), 0.007 LSB | topplate (CI) | schematic cdac1, extracted amplifier and DAC |
 | stage1_weights, stage2_weights: 5 seeds | at most 0.125 LSB | 0.078 and 0.016 LSB | array_weights (design) | schematic arrays |
 | comparator_offset (5 seeds, tt), comparator_decision (ss_cold) | 16 mV, 2 ns | 11.2 mV (46 mV before the resize), 0.84 ns | comparator_offset (design) | schematic |
