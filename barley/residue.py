@@ -9,8 +9,8 @@ G = 16 * V2 / dV32, where V2 is the stage-2 top-plate differential after an
 integration and dV32 the step of the stage-2 32-unit capacitor, and the
 stage-2 result is D2s = 32 * V2 / dV32 LSB. The drawn amplifier and mismatch
 add an offset, so benches that judge the gain integrate each code at -16 and
-+16 LSB and take the slope. The first frame warms the current DAC up to its
-periodic state and is not used.
++16 LSB and take the slope. The first four frames warm the current DAC up to its
+periodic state and are not used.
 """
 
 import numpy as np
@@ -20,6 +20,9 @@ from .spectrum import RecordError
 
 START = bench.START
 GAIN_RESIDUE = -16
+# The long DAC units' bias line settles with about 130 ns from the reference
+# run's levels, so the first four frames only warm it up.
+WARMUP = 4
 # stage-1 moves: (phase, flip); up5 then dn4 .. dn0 sum to zero
 MOVES = [(8, "up1_5"), (9, "dn1_4"), (10, "dn1_3"), (11, "dn1_2"), (12, "dn1_1"), (13, "dn1_0")]
 
@@ -28,10 +31,10 @@ edge = bench.edge
 
 
 def deck(corner, codes, levels, title="residue path", timestep=bench.TSTEP, options="", residues=None):
-    """One run: a warm-up frame, one frame per current-DAC code, and a last
+    """One run: the warm-up frames, one frame per current-DAC code, and a last
     frame for the hold figure and the stage-2 step. residues gives each code
     frame's residue in LSB; the warm-up and last frames repeat its ends."""
-    frames = len(codes) + 1
+    frames = len(codes) + WARMUP
     last = bench.PHASES * frames
     at = lambda number: edge(number, corner)
     text = [bench.deck_head(corner, title), bench.supplies(corner), bench.clock(corner, START)]
@@ -40,7 +43,7 @@ def deck(corner, codes, levels, title="residue path", timestep=bench.TSTEP, opti
     residues = list(residues) if residues is not None else [GAIN_RESIDUE] * len(codes)
     if len(residues) != len(codes):
         raise ValueError(f"{len(residues)} residues for {len(codes)} codes")
-    plan = [residues[0]] + residues + [residues[-1]]
+    plan = [residues[0]] * WARMUP + residues + [residues[-1]]
     for name, node, sign in (("inp", "vinp", 1), ("inn", "vinn", -1)):
         points = [(0.0, 0.9 + sign * plan[0] * bench.LSB / 2)]
         for frame, residue in enumerate(plan[1:], start=1):
@@ -69,7 +72,7 @@ def deck(corner, codes, levels, title="residue path", timestep=bench.TSTEP, opti
         text.append(bench.pulse_source(flip, flip, windows, corner))
 
     # current-DAC code of each frame, changed at 1.0 while the DAC is off
-    plan = [codes[0]] + list(codes)
+    plan = [codes[0]] * WARMUP + list(codes)
     for bit in range(6):
         points = [(0.0, corner.vdd * ((plan[0] >> bit) & 1))]
         for frame, code in enumerate(plan[1:], start=1):
@@ -83,14 +86,14 @@ def deck(corner, codes, levels, title="residue path", timestep=bench.TSTEP, opti
     lines = [f".options {options}"] * bool(options) + [f".tran {timestep} {stop:.4e}"]
     diff = "par('v(xcore.top2p)-v(xcore.top2n)')"
     for index in range(len(codes)):
-        lines.append(f".meas tran v2_{index} find {diff} at={at(bench.PHASES * (index + 2) + 0.5):.4e}")
+        lines.append(f".meas tran v2_{index} find {diff} at={at(bench.PHASES * (index + WARMUP + 1) + 0.5):.4e}")
     lines.append(f".meas tran hold_start find {diff} at={at(last + 1):.4e}")
     lines.append(f".meas tran hold_end find {diff} at={at(last + 6.5):.4e}")
     lines.append(f".meas tran step_before find {diff} at={at(last + 6.9):.4e}")
     lines.append(f".meas tran step_decide find {diff} at={START + (last + 7.5) * bench.PERIOD:.4e}")
     lines.append(f".meas tran step_after find {diff} at={at(last + 8.6):.4e}")
     stage1 = "par('v(xcore.top1p)-v(xcore.top1n)')"
-    first = bench.PHASES
+    first = bench.PHASES * WARMUP
     lines.append(f".meas tran s1_before find {stage1} at={at(first + 8) - 50e-12:.4e}")
     lines.append(f".meas tran s1_decide find {stage1} at={START + (first + 8.5) * bench.PERIOD:.4e}")
     lines.append(f".meas tran s1_settled find {stage1} at={at(first + 9) - 50e-12:.4e}")
