@@ -143,8 +143,25 @@ the bias line a time constant of about 130 ns, and the residue path starts
 it from the reference run's average level and measures within the first
 microsecond. At ss_cold the bias line averaged 0.879, 0.887, 0.890, 0.891
 and 0.892 V over frames 1 to 5 of the trim search, a drift of a few percent
-of current across the frames being compared. With five seeds the trimmed
-gain is still within 0.28 to 0.93 % of 8, and this is open.
+of current across the frames being compared. The residue path now runs four
+warm-up frames instead of one. At ss_cold the 64-code gain curve's largest
+step is then 0.70 % and the trim search's steps 0.28 and 0.58 % (gain and
+trim benches, extracted, design runs).
+
+Analog power over budget
+------------------------
+
+With the long-unit DAC the analog power at tt rose from 163.1 to 221.3 uW
+(sine bench, design run), over the analog side's 200 uW share of the 500 uW
+power row, which leaves the logic about 250 uW after routing. The
+four bias copies, the balance capacitor's charge and the idle sinks' current
+into the spill follower account for it. One copy into eight diode units
+(with eight dummy sinks to fill the array's rows) brought it to 203.5 uW,
+still over, and the bias line then took 2.0 to 2.3 us to start against the
+2 us row, and the window charge spread 2.3 to 3.1 % against 0.1 %
+(startup and reference_stability benches, extracted). The four copies stay,
+and the budget is missed by 21 uW. Running the constant-gm loop at a lower
+current is the next attempt.
 
 Amplifier headroom at slow, hot and low supply
 ----------------------------------------------
