@@ -46,8 +46,8 @@ xstage2_n outn 0 sky130_fd_pr__cap_mim_m3_1 w=13 l=13
 
 .control
 tran 100p 4.0021u
-* at code 32 the tail is (88 + 32) sink units over the 8-unit diode, fed by a copy equal to the loop's mirror
-let ratio = (88 + 32)/8
+* at code 32 the tail is (84 + 32) sink units over eight diode units a copy, each copy equal to the loop's mirror
+let ratio = (84 + 32)/8
 let clock = 160e6
 let csc = v(csc_ff)[0]*1e-15
 
