@@ -11,9 +11,9 @@ from barley import bench, codes  # noqa: E402
 from barley.spectrum import RecordError  # noqa: E402
 
 START = 2e-9
-# coarse ramp: -100 to +100 mV at 1 mV a decision; fine: 4 mV up and down
-COARSE = (100e-3, 200)
-FINE = (2e-3, 80)
+# coarse ramp: -64 to +64 mV at 2 mV a decision; fine: 4 mV at 0.1 mV, up and down
+COARSE = (64e-3, 65)
+FINE = (2e-3, 41)
 DECISIONS = 8
 
 

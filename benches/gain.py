@@ -7,7 +7,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from barley import bench, reference, residue  # noqa: E402
 
-RUNS = 8
+RUNS = 4
 
 
 def main():

@@ -248,7 +248,7 @@ within 0.05% at every code.
 The trim bench then measures the predicted code and its neighbours.
 
 The gain bench integrates every one of the 64 codes at -16 and at +16 LSB, in
-eight runs of eight codes, and takes G from the slope, so the path's offset
+four runs of sixteen codes, and takes G from the slope, so the path's offset
 does not read as gain.
 
 The residue path (gain bench and the trim search) is the core without its

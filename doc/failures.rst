@@ -291,7 +291,7 @@ the converter benches predicted about 9% high (gain 8.73 at code 17, against
 code 4 from the two-sign trim bench). The trim search, the converter
 benches' prediction and the 64-code gain bench now take G as the slope
 between -16 and +16 LSB. The gain bench runs every code at both residues in
-eight runs of eight codes.
+four runs of sixteen codes.
 
 Enable edge on the loop node
 ----------------------------
