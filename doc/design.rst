@@ -184,8 +184,9 @@ Blocks
        0.1 mV deviation from a line over the normal residue
    * - current_dac
      - Constant-gm loop of 1.5/0.5 um LVT fingers (one for the gm device,
-       four for the degenerated side) with a switched capacitor of 24
-       stage-2 unit cells, 10 x 10 um filter and loop capacitors, a
+       four for the degenerated side) with a switched capacitor of 40
+       stage-2 unit halves, a 10 x 10 um filter and a 14 x 14 um loop
+       capacitor, a
        non-overlap phase generator, and an LVT-sensed start-up device that
        is off at every corner once the DAC bias is up. The DAC is
        I = Iunit * (84 + code) from 0.5/12 um sinks. Each bit steers its
@@ -195,8 +196,8 @@ Blocks
        driven against the enable, takes back the charge that the sinks hand
        to the bias line when the enable turns them on.
      - largest step 1.23 to 1.25 % over five seeds at tt, span 1.77 to 1.81
-       (dac_mismatch bench); best code 21 at tt, 9 at ff_hot and 29 at
-       ss_cold (trim bench); bias within 2 % 0.37 to 0.42 us after the
+       (dac_mismatch bench); best code 19 at tt, 8 at ff_hot and 28 at
+       ss_cold (gain bench); bias within 2 % 0.37 to 0.42 us after the
        supply ramp (startup bench), all extracted; from vdd 53 uA drawn
        and 39 uA as schematic at its trim code at tt, DAC alone (18.7 uA
        for the 0.5/1 um schematic)
@@ -231,7 +232,9 @@ between the unshielded common and drain5 tracks bent the steps. The balance capa
 2/12 um fingers under the array. The loop's gm device is one finger of the
 amplifier's pair and the degenerated side four such fingers, each with
 tied dummies. The switched capacitor is 40 1 x 1 um MIM halves, the
-stage-2 unit cell. The long units make the DAC about 22200 um2, six times
+stage-2 unit cell. The routes to the capacitors run on four metal-4 levels,
+with loop_p on the highest and the bias and sc_node routes between it and
+en_b, because 0.73 fF from en_b moved the loop by 6 mV at every enable. The long units make the DAC about 22200 um2, six times
 its size with 0.5/1 um units.
 
 Benches and simulator settings
