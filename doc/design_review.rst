@@ -252,22 +252,27 @@ table in doc/crossings.rst, extracted amplifier and DAC, no mismatch).
      - Result
      - Covered by
    * - ss, 125 C, 1.71 V: amplifier headroom (finding 20)
-     - trims to code 52 at 0.00%
+     - trims to code 36 at 0.01%
      - own row gain_ss_hot_low in signoff/crossings.toml
    * - ff, -40 C, 1.89 V: reference stability (finding 19)
-     - trims to code 18 at 0.10%; window charge repeats within 0.07%
-     - own rows gain_ff_cold_high and reference_window_spread in
-       signoff/crossings.toml
-   * - ff, 125 C, 1.71 V; sf and fs at -40 C and 125 C; ss at -40 C,
-       1.71 V with passives low
-     - every one trims within 0.5% (codes 16 to 43) and keeps the
-       stage-1 settling under 0.4 LSB; amplifier noise 86 to 137 uV
+     - trims to code 12 at 0.07%; loop ripple 0.36 mV, window charge
+       repeats within 0.07%
+     - own rows gain_ff_cold_high, reference_ripple and
+       reference_window_spread in signoff/crossings.toml
+   * - ff, 125 C, 1.71 V; sf and fs at -40 C and 125 C
+     - every one trims within 0.3% (codes 11 to 35) and keeps the
+       stage-1 settling under 0.4 LSB; amplifier noise 86 to 137 uV;
+       top plates at most 1.94 V; comparator decides 1 mV in 0.47 to
+       0.83 ns
+     - the table only
+   * - ss, -40 C, 1.71 V with passives low
+     - trims to code 2 at 0.55%, two codes from the DAC's end
      - the table only
    * - ff, 125 C, 1.89 V with passives high
-     - the gain reaches only 7.73 at code 63, 3.4% under 8, so no code
+     - the gain reaches only 7.79 at code 63, 2.6% under 8, so no code
        meets the gain row there
      - listed in signoff/pending (crossing_ff_hot_rchigh)
    * - every crossing: reference ripple
-     - loop_n averaged over a clock period moves 6.5 to 7.6 mV, repeating
-       every conversion, on the extracted DAC, against the 0.6 mV row
-     - listed in signoff/pending (reference_ripple)
+     - loop_n averaged over a clock period moves 0.21 to 0.57 mV once
+       en_b was routed away from loop_p (6.5 to 7.6 mV before)
+     - own row reference_ripple in signoff/crossings.toml
