@@ -27,56 +27,58 @@ and the sequencer is synthesizable SystemVerilog that runs inside ngspice throug
 The residue amplifier and the current DAC are drawn, pass signoff's DRC and LVS, and are simulated as extracted
 from their layouts (capacitance only; the DAC's parallel units folded into one instance each) in every bench. The
 other analog blocks are schematics with junction areas and estimated wire loads, and the sequencer runs as RTL in
-d_cosim. There is no model yet. Each figure names its run: "CI" is the `bash .ci/run` on a clean clone of this
-step, "design" a `signoff sim` of that bench made while designing this step, after the last circuit change.
-The CI run of this step did not finish within the session (see below), so several rows carry design figures.
+d_cosim. There is no model yet. Each figure names its run: "CI" is the `bash .ci/run` of commit ff0e121 on a
+clean clone with an empty HOME, "design" a `signoff sim` of that bench made while designing, after the last
+circuit change, and `make sine` the README's first command on a fresh clone.
 
 | Row (specification) | Limit | Figure | Corner | Bench (run) | Source |
 |---|---|---|---|---|---|
-| residue_gain: best \|G/8 - 1\| | at most 1 % | 0.602 % (code 21), 0.338 % (code 9), 0.010 % (code 29) | tt, ff_hot, ss_cold | trim (design) | extracted |
+| sine_typical: SNDR, 4.69 MHz, -0.5 dBFS, 32 points | at least 56 dB | 62.02 dB (SFDR 67.4 dB, code 20) | tt | sine (CI, and `make sine`) | extracted amplifier and DAC, with the sequencer |
+| dc_levels: largest error of 8 DC levels | at most 2 LSB | 0, 0, 2.0 LSB (ff_hot reads 34 for 32 and 990 for 992) | tt, ss_cold, ff_hot | dc (CI) | as above |
+| residue_gain: best \|G/8 - 1\| over 64 codes | at most 1 % | 0.106, 0.087, 0.214 % | tt, ss_cold, ff_hot | gain (CI) | extracted |
 | residue_noise: .noise estimate | at most 200 uV rms | 102.2, 87.5, 122.9 uV rms | tt, ss_cold, ff_hot | noise (CI) | extracted |
-| sine_typical: SNDR, 4.69 MHz, -0.5 dBFS, 32 points | at least 56 dB | 62.06 dB (SFDR 65.5 dB, code 28) | tt | `make sine` on a fresh clone | extracted amplifier and DAC, with the sequencer |
-| power: supplies and vref, plus routed logic | at most 500 uW | analog 163.1 uW before the current DAC's spill and balance change, which adds 37 uW as schematic and 62 uW drawn (DAC alone at its trim code; `make sine` not rerun); synthesized sequencer 564 uW (not routed) | tt | `make sine`; logic (CI) | as above; logic synthesized |
+| supply_rejection: code shift, 50 mV at 2.5 MHz on vdd | at most 1 LSB | 0, 0 LSB | tt, ss_cold | psrr (CI) | extracted amplifier and DAC |
+| bias_startup: reference within 2 % after the ramp | at most 2000 ns | 391, 415, 369 ns | tt, ss_cold, ff_hot | startup (CI) | extracted DAC |
+| power: supplies and vref, plus routed logic | at most 500 uW | analog 221.5 uW; synthesized sequencer 564 uW (not routed): pending | tt | `make sine`; logic (CI) | as above; logic synthesized |
 | logic_reset: unknown outputs after reset | 0 | 0 | - | logic (CI) | RTL in Icarus |
 
-The dc_levels, supply_rejection, bias_startup, stage1_settling and stage2_hold rows were met on the schematics
-in the previous step's CI run; their figures on this step's circuits come from CI and are not quoted here. The
-calibration, SNDR over corners, DNL and model-agreement rows need the real-number model, and the logic rows need
-the routed logic; they and every other unmet figure are in `signoff/pending`, which CI prints.
-
-The gain-against-code curves at the three corners (the datasheet's first curve) come from the gain bench of a
-whole sign-off run with `make curves`; no run of this step finished that bench, so the picture is not made yet.
+The calibration, SNDR over corners, DNL and model-agreement rows need the real-number model, and the logic rows
+need the routed logic; they and every other unmet figure are in `signoff/pending`, which CI prints.
 
 | Own row (signoff/barley.toml, crossings.toml, current_dac.toml) | Limit | Figure | Bench (run) | Source |
 |---|---|---|---|---|
-| gain_ss_hot_low, gain_ff_cold_high: trimmed \|G/8 - 1\| | at most 1 % | 0.000 % (code 52), 0.095 % (code 18) | trim (design, `make crossings`) | extracted |
-| gain_trim_mismatch: trimmed gain, 5 seeds | at most 1 % | 0.279, 0.549, 0.545, 0.727, 0.928 % at seeds 1 to 5 (codes 23, 16, 16, 9, 17) | trim (design) | extracted |
-| topplate_max, stage1_tracking (ff_hot) | 1.95 V, 0.25 LSB | 1.929 V (2.553 V before), 0.007 LSB | topplate (CI) | schematic cdac1, extracted amplifier and DAC |
-| stage1_weights, stage2_weights: 5 seeds | at most 0.125 LSB | 0.078 and 0.016 LSB | array_weights (design) | schematic arrays |
-| comparator_offset (5 seeds, tt), comparator_decision (ss_cold) | 16 mV, 2 ns | 11.2 mV (46 mV before the resize), 0.84 ns | comparator_offset (design) | schematic |
-| amp_offset: 5 seeds | at most 16 LSB | 1.0 to 5.9 LSB | amp_offset (CI) | extracted amplifier and DAC |
-| dac_span: I(63)/I(0) | at least 1.7 | 1.78, 1.77, 1.81 | dac_mismatch (design, signoff/current_dac.toml) | extracted DAC |
-| overrange_clip, overrange_recovery | 0 codes, 2 LSB | ff_hot: 1023 and 0 exact; 508 and 513 after them, 4 LSB: pending (ss_cold met in a design run before the top-plate change) | overrange (CI) | extracted amplifier and DAC |
-| residue_linearity: departure at +-48 LSB | at most 4 % | 2.16, 2.37, 1.85 % | transfer (CI) | extracted amplifier and DAC |
-| reference_window_spread | at most 0.1 % | 0.040, 0.038, 0.043 % (design); 0.03 to 0.09 % at the nine crossings before the spill change | reference_stability (design, `make crossings`) | extracted DAC |
-| reference_ripple | at most 0.6 mV | 0.33, 0.29, 0.27 mV (design); 6.5 to 7.6 mV at the crossings before the en_b and spill changes: pending | reference_stability (design, `make crossings`) | extracted DAC |
-| dac_step: 5 seeds | at most 1.35 % | 1.23 to 1.25 %, every step positive (1.53 to 2.36 % with the 0.5/1 um units) | dac_mismatch (design) | extracted DAC |
+| stage1_settling, stage2_hold | 1 LSB, 0.1 LSB | 0.006, 0.321, 0.434 LSB; at most 7.6e-5 LSB (tt, ss_cold, ff_hot) | gain (CI) | extracted amplifier and DAC |
+| gain_ss_hot_low, gain_ff_cold_high: trimmed \|G/8 - 1\| | at most 1 % | 0.013 % (code 36), 0.069 % (code 12) | trim (CI, signoff/crossings.toml) | extracted |
+| gain_trim_mismatch: trimmed gain, 5 seeds | at most 1 % | 0.196 to 0.278 % | trim (CI) | extracted |
+| dac_step: largest current step, 5 seeds | at most 1.35 % | 1.227 to 1.251 % (1.53 to 2.53 % with the 0.5/1 um units) | dac_mismatch (CI) | extracted DAC |
+| dac_span: I(63)/I(0) | at least 1.7 | 1.78, 1.77, 1.81 | dac_mismatch (CI, signoff/current_dac.toml) | extracted DAC |
+| reference_ripple | at most 0.6 mV | 0.33, 0.29, 0.27 mV; 0.21 to 0.57 mV at the nine crossings (6.2 to 7.6 mV before en_b was rerouted) | reference_stability (CI) | extracted DAC |
+| reference_window_spread | at most 0.1 % | 0.040, 0.038, 0.043 %; 0.023 to 0.066 % at the crossings | reference_stability (CI) | extracted DAC |
+| topplate_max, stage1_tracking (ff_hot) | 1.95 V, 0.25 LSB | 1.929 V, 0.007 LSB | topplate (CI) | schematic cdac1, extracted amplifier and DAC |
+| overrange_clip, overrange_recovery (ss_cold, ff_hot) | 0 codes, 2 LSB | 1023 and 0 exact; 0 and 1 LSB after them | overrange (CI) | extracted amplifier and DAC |
+| residue_linearity: departure at +-48 LSB | at most 4 % | 2.40, 2.63, 2.22 % | transfer (CI) | extracted amplifier and DAC |
+| amp_offset: 5 seeds | at most 16 LSB | 1.04 to 5.84 LSB | amp_offset (CI) | extracted amplifier and DAC |
+| stage1_weights, stage2_weights: 5 seeds | at most 0.125 LSB | 0.078 and 0.011 LSB | array_weights (CI) | schematic arrays |
+| comparator_offset (5 seeds, tt), comparator_decision (ss_cold) | 16 mV, 2 ns | 11.15 mV, 0.84 ns | comparator_offset (CI) | schematic |
 
 | Design figure | Value | Run |
 |---|---|---|
-| `make sine` on a fresh clone | 62.06 dB SNDR, 65.5 dB SFDR, trim code 28, exit 0 after 12.5 minutes | `make sine`, extracted amplifier and DAC |
-| analog power at tt (supplies and vref, 10 MS/s) | 163.1 uW (120.8 uW before this step: the reference loop and the larger comparators) | `make sine` |
-| CPU time of one whole-converter conversion | 56.6 s of one core at tt | `make sine` |
-| crossed corners | every crossing trims within 0.5 % except ff at 125 C, 1.89 V with passives high (3.4 % low at code 63) | `make crossings`, [doc/crossings.rst](doc/crossings.rst) |
+| `make sine` on a fresh clone | 62.02 dB SNDR, 67.4 dB SFDR, trim code 20, exit 0 after 5.1 minutes | `make sine` |
+| analog power at tt (supplies and vref, 10 MS/s) | 221.5 uW, over the analog side's 200 uW share (163.1 uW with the 0.5/1 um DAC): pending | `make sine` |
+| CPU time of one whole-converter conversion | 21 s of one core at tt (31 s with 8 cores shared by every CI run) | `make sine`, CI |
+| crossed corners | every crossing trims within 0.6 % except ff at 125 C, 1.89 V with passives high (7.79 at code 63, 2.6 % low), and ss at -40 C, 1.71 V with passives low trims at code 2 | `make crossings`, [doc/crossings.rst](doc/crossings.rst) |
 | residue amplifier noise breakdown | the four pair fingers carry 98 %; the fitted gamma of 1.7 is the kit's LVT noise model | per-device .noise on the extracted amplifier, [doc/design.rst](doc/design.rst) |
 
-The CI run of this step (`bash .ci/run` on a clean clone, four configurations side by side) was started
-once. residue_amp and current_dac ended SIGNOFF PASS (drc, lvs, pex, their rows and the layout fault). In barley
-and crossings every bench of the first batch was stopped by its 40-minute (30 for trim) time-out while about 30
-ngspice runs shared the 8 cores, so those configurations failed. Every bench now has 110 minutes. From the CPU
-time of the runs that finished, a whole CI run needs about 550 core-minutes, about 70 to 100 minutes on 8 cores,
-well over the 30 minutes aimed at; the extracted blocks, the mismatch rows and the slower conversions (57 s of
-one core each, against 20 s on the first build's schematics) account for it.
+The gain against the current-DAC code at the three corners (the datasheet's first curve), from the gain bench
+(design runs of the last circuits, extracted amplifier and DAC, both residue signs at every code):
+
+![gain against code](doc/img/gain_vs_code.png)
+
+CI took 39.6 minutes on 8 cores (`bash .ci/run`, clean clone, empty HOME, nothing else running), over the 30
+minutes aimed at. residue_amp, current_dac and crossings end SIGNOFF PASS, and barley ends SIGNOFF OPEN with every
+failure on the pending list. The four configurations run side by side and use about 305 core-minutes. The gain
+bench is the largest part (128 integrations and four warm-up frames in each of its four runs, about 33 core-minutes a
+corner), then the mismatch samples and the converter benches.
 
 The drawn blocks, from `make layout-png`:
 
@@ -95,10 +97,14 @@ needs matplotlib.
 
 ## Use
 
-Convert a sine at typical and print its 32 codes and SNDR (12.5 minutes on a fresh clone with 8 cores, 4 of them
-busy):
+Convert a sine at typical and print its 32 codes and SNDR (5.1 minutes on a fresh clone with 8 idle cores):
 
     python3 -m pip install numpy pytest && make sine
+
+The converter samples when the stage-1 top-plate reset opens at phase 6.5, but its input must hold until the
+sampling segments open: 0.75 ns after the clock edge at 7.0 at ff_hot and 1.5 ns at ss_cold. A multiplexer in
+front of it should switch after that. A large step inside that window lifts a floating top plate above vdd, and
+the reset then leaks part of the sample (doc/failures.rst).
 
 Install what the project uses, build it and pass the tests with the whole sign-off, as CI does (the README's
 test command is `make test`):
