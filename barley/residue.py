@@ -158,21 +158,30 @@ def best_code(gain_by_code):
     return codes[index], 100 * errors[index]
 
 
+def two_sign_deck(corner, codes, levels, title):
+    """A residue-path run that integrates every code at -16 and then +16 LSB."""
+    doubled = [code for code in codes for _ in (0, 1)]
+    return deck(corner, doubled, levels, title=title, residues=[GAIN_RESIDUE, -GAIN_RESIDUE] * len(codes))
+
+
+def two_sign_gains(log, count):
+    """G at each of count codes of a two_sign_deck run as the slope between its
+    residues, so an offset does not read as gain, with the run's other figures."""
+    _, figures = gains(log, 2 * count)
+    return slope_gains(stage2_results(log, 2 * count)), figures
+
+
 def measured_gains(corner, folder, levels, codes, name, title, both_signs=False):
     """G at each code from one run, with the run's settling and hold figures.
 
-    With both_signs every code is integrated at -16 and then +16 LSB, and G is
-    the slope between them, so an offset of the amplifier (under mismatch)
-    does not read as a gain error.
+    With both_signs G is the slope between -16 and +16 LSB, so an offset of the
+    amplifier (under mismatch) does not read as a gain error.
     """
     if not both_signs:
         log = bench.run({name: deck(corner, codes, levels, title=title)}, folder)[name]
         return gains(log, len(codes))
-    doubled = [code for code in codes for _ in (0, 1)]
-    residues = [GAIN_RESIDUE, -GAIN_RESIDUE] * len(codes)
-    log = bench.run({name: deck(corner, doubled, levels, title=title, residues=residues)}, folder)[name]
-    _, figures = gains(log, len(doubled))
-    return slope_gains(stage2_results(log, len(doubled))), figures
+    log = bench.run({name: two_sign_deck(corner, codes, levels, title)}, folder)[name]
+    return two_sign_gains(log, len(codes))
 
 
 def slope_gains(results):

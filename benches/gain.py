@@ -17,19 +17,14 @@ def main():
 
     # every code at -16 and then +16 LSB, so an offset does not read as gain
     per_run = 64 // RUNS
-    decks = {}
-    for run in range(RUNS):
-        codes = [code for code in range(run * per_run, (run + 1) * per_run) for _ in (0, 1)]
-        residues = [residue.GAIN_RESIDUE, -residue.GAIN_RESIDUE] * per_run
-        decks[f"gain{run}"] = residue.deck(corner, codes, loop, residues=residues,
-                                           title=f"gain: residue path at codes {run * per_run} to {(run + 1) * per_run - 1}, both signs")
+    decks = {f"gain{run}": residue.two_sign_deck(corner, list(range(run * per_run, (run + 1) * per_run)), loop,
+                                                 f"gain: residue path at codes {run * per_run} to {(run + 1) * per_run - 1}, both signs")
+             for run in range(RUNS)}
     logs = bench.run(decks, folder)
 
     found, figures = {}, []
     for run in range(RUNS):
-        log = logs[f"gain{run}"]
-        _, extra = residue.gains(log, 2 * per_run)
-        values = residue.slope_gains(residue.stage2_results(log, 2 * per_run))
+        values, extra = residue.two_sign_gains(logs[f"gain{run}"], per_run)
         found.update(zip(range(run * per_run, (run + 1) * per_run), values))
         figures.append(extra)
     code, error = residue.best_code(found)
