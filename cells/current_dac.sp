@@ -26,9 +26,9 @@ xstart loop_p start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.
 * switched-capacitor resistor
 xsc_on sc_top phase1 sc_node vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78
 xsc_off sc_top phase2 vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78
-* 20 stage-2 unit cells, each two 1x1 um halves. The drawn node adds about 17 fF of
-* fringe and wiring; 40 halves put the trim codes of ss, 125 C, 1.71 V and ff_hot
-* about as far from the DAC's ends.
+* 20 stage-2 unit cells, each two 1x1 um halves. The drawn node adds about 16 fF of
+* fringe and wiring. With 40 halves the long-unit DAC trims at codes 8, 19 and 28 at
+* ff_hot, tt and ss_cold.
 xcsc sc_top vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=40 mult=40
 xcfilter sc_node vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 

@@ -196,10 +196,11 @@ Blocks
        driven against the enable, takes back the charge that the sinks hand
        to the bias line when the enable turns them on.
      - largest step 1.23 to 1.25 % over five seeds at tt, span 1.77 to 1.81
-       (dac_mismatch bench); best code 19 at tt, 8 at ff_hot and 28 at
-       ss_cold (gain bench); bias within 2 % 0.37 to 0.42 us after the
-       supply ramp (startup bench), all extracted; from vdd 53 uA drawn
-       and 39 uA as schematic at its trim code at tt, DAC alone (18.7 uA
+       (dac_mismatch bench, CI run); best code 19 at tt, 8 at ff_hot and 28 at
+       ss_cold (gain bench, CI run); bias within 2 % 0.37 to 0.42 us after the
+       supply ramp (startup bench, CI run), all extracted; from vdd 53 uA
+       drawn and 39 uA as schematic at its trim code at tt, DAC alone
+       (design runs) (18.7 uA
        for the 0.5/1 um schematic)
    * - cdac2
      - The same split switching as stage 1 with 1 x 1 um MIM halves, a NAND

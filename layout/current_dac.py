@@ -411,7 +411,7 @@ def loop(logic):
     pins["next"] = x + length(1, START[1]) + 0.6
 
     # mirrors: pairs share a drain strip, odd units sit alone at the row ends
-    units = {"loop_n": MIRROR_N, "loop_p": MIRROR_P, "bias": COPY}
+    units = {"loop_n": MIRROR_N, "bias": COPY, "loop_p": MIRROR_P}
     alone = [net for net, count in units.items() if count % 2]
     assert len(alone) <= 2
     pairs = [net for net, count in units.items() for _ in range(count // 2)]
