@@ -68,13 +68,22 @@ def core_text():
     return (ROOT / "cells" / "adc_core.sp").read_text().replace("$ROOT", str(ROOT))
 
 
-def deck_head(corner, title):
+def deck_head(corner, title, klu=False):
+    """Title and includes of a deck on the analog core. With klu the run solves
+    with KLU: on the residue-path, converter, top-plate and array-weight decks it
+    gave the same figures to six or seven digits for a fifth to a quarter less
+    CPU (trim probe, sine and array_weights at tt, topplate at ff_hot, design
+    runs). On the current DAC's
+    mismatch deck it ran more than ten times slower, and on the reference
+    stability deck it moved the window spread in the third digit, so it is only
+    asked for where it was tried."""
     return "\n".join([
         title,
         f'.include "{corner.header}"',
         f'.include "{corner.netlist}"',
         ".include adc_core.sp",
         f".param logic_delay={corner.logic_delay:.3e}",
+        *([".options klu"] if klu else []),
         "",
     ])
 

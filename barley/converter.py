@@ -59,7 +59,7 @@ def level_inputs(levels):
 
 
 def deck(corner, conversions, inputs, code, levels, name, title, supply_points=None):
-    text = [bench.deck_head(corner, title), bench.supplies(corner, supply_points), bench.clock(corner, START), inputs]
+    text = [bench.deck_head(corner, title, klu=True), bench.supplies(corner, supply_points), bench.clock(corner, START), inputs]
     text.append(bench.pwl_source("rst_n", "rst_n", [(0, 0), (RESET, 0), (RESET + 100e-12, corner.vdd)]))
     text.append(bench.level_source("cal_en", "cal_en", 0))
     text.append(bench.code_sources(code, corner))

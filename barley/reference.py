@@ -2,8 +2,12 @@
 
 The loop's resistor is a switched capacitor, which is open at DC, so an
 operating point cannot find the loop's bias. Each bench that needs the loop
-first runs the DAC alone from a supply ramp at the sequencer's enable timing,
-and starts its own runs from the levels that run settles to.
+first runs the DAC from a supply ramp at the sequencer's enable timing, clocked
+through the core's clock buffer, into the residue amplifier with its precharge
+and steering and the stage-2 arrays' capacitance on its outputs, and starts its
+own runs from the levels that run settles to. The loop's nodes are averaged over the last 200 ns. The bias line
+is read one period after the enable falls, because a run starts with the DAC
+off and the line relaxes from there as it does after each window.
 """
 
 from . import bench
@@ -15,30 +19,52 @@ AVERAGE = 200e-9
 
 
 def deck(corner, code=32):
-    windows = []
+    windows, precharge, steer = [], [], []
     conversion = 0
-    while bench.edge(bench.PHASES * conversion + 16, corner) < SETTLE:
-        windows.append((bench.edge(bench.PHASES * conversion + 13, corner), bench.edge(bench.PHASES * conversion + 16, corner)))
+    at = lambda phase: bench.edge(bench.PHASES * conversion + phase, corner)
+    while at(16) < SETTLE:
+        windows.append((at(13), at(16)))
+        precharge.append((at(7.5), at(13.5)))
+        steer.append((at(14), at(16)))
         conversion += 1
+    # the last whole conversion: its enable falls at phase 16, the bias is read at phase 17
+    conversion -= 1
+    bias_at = at(17)
+    pre_b = [(0.0, corner.vdd)]
+    for start, stop in precharge:
+        pre_b += [(start, corner.vdd), (start + 100e-12, 0.0), (stop, 0.0), (stop + 100e-12, corner.vdd)]
+    top = corner.vdd - 0.43
     return "\n".join([
         "current DAC reference levels from a supply ramp",
         f'.include "{corner.header}"',
         f'.include "{corner.netlist}"',
+        ".include adc_core.sp",
         bench.supplies(corner, [(0.0, 0.0), (RAMP, corner.vdd)]),
         bench.clock(corner, bench.START),
+        "* the core's clock buffer and its line's estimated wiring: without them the loop",
+        "* settled 0.5 % higher in current than inside the core (tt, extracted, design run)",
+        "xclock clk clk_int vdd 0 clock_buffer",
+        "cwclk clk_int 0 40f",
         bench.pulse_source("en", "en", windows, corner),
+        bench.pwl_source("pre_b", "pre_b", pre_b),
+        bench.pulse_source("steer", "steer", steer, corner),
         bench.code_sources(code, corner, "code"),
-        "xdac clk code5 code4 code3 code2 code1 code0 en tail vdd 0 current_dac",
-        "* amplifier's common source, estimated",
-        "vtail tail_s 0 0.6",
-        "rtail tail_s tail 2k",
+        "xdac clk_int code5 code4 code3 code2 code1 code0 en tail vdd 0 current_dac",
+        "* the amplifier on the stage-1 top plates' level after the moves, its outputs on the",
+        "* stage-2 arrays' capacitance",
+        bench.pwl_source("top", "top", [(0.0, 0.0), (RAMP, top)], impedance=100),
+        "xamp top top outp outn tail pre_b steer vdd 0 residue_amp",
+        "xstage2_p outp 0 sky130_fd_pr__cap_mim_m3_1 w=13 l=13",
+        "xstage2_n outn 0 sky130_fd_pr__cap_mim_m3_1 w=13 l=13",
         f".tran {bench.TSTEP} {SETTLE:.3e}",
-        *(f".meas tran {node} avg v(xdac.{node}) from={SETTLE - AVERAGE:.3e} to={SETTLE:.3e}" for node in NODES),
+        *(f".meas tran {node} avg v(xdac.{node}) from={SETTLE - AVERAGE:.3e} to={SETTLE:.3e}" for node in NODES
+          if node != "bias"),
+        f".meas tran bias find v(xdac.bias) at={bias_at:.4e}",
         ".end", ""])
 
 
 def settle(corner, folder):
-    """Run the DAC alone at this corner and return its loop's settled levels."""
+    """Run the DAC into the amplifier at this corner and return its loop's settled levels."""
     log = bench.run({"reference": deck(corner)}, folder)["reference"]
     return bench.measures(log, list(NODES))
 

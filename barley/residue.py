@@ -20,9 +20,11 @@ from .spectrum import RecordError
 
 START = bench.START
 GAIN_RESIDUE = -16
-# The long DAC units' bias line settles with about 130 ns from the reference
-# run's levels, so the first four frames only warm it up.
-WARMUP = 4
+# The DAC's bias line and loop settle over several frames from the reference
+# run's levels, so the first frames of a run only warm them up. With four, the
+# codes of the trim search drifted by up to 0.8 % over a run under mismatch (one
+# seed trimmed 0.87 % off against 0.40 % with eight; trim bench, tt, extracted).
+WARMUP = 8
 # stage-1 moves: (phase, flip); up5 then dn4 .. dn0 sum to zero
 MOVES = [(8, "up1_5"), (9, "dn1_4"), (10, "dn1_3"), (11, "dn1_2"), (12, "dn1_1"), (13, "dn1_0")]
 
@@ -30,20 +32,21 @@ MOVES = [(8, "up1_5"), (9, "dn1_4"), (10, "dn1_3"), (11, "dn1_2"), (12, "dn1_1")
 edge = bench.edge
 
 
-def deck(corner, codes, levels, title="residue path", timestep=bench.TSTEP, options="", residues=None):
+def deck(corner, codes, levels, title="residue path", timestep=bench.TSTEP, options="", residues=None,
+         warmup=WARMUP):
     """One run: the warm-up frames, one frame per current-DAC code, and a last
     frame for the hold figure and the stage-2 step. residues gives each code
     frame's residue in LSB; the warm-up and last frames repeat its ends."""
-    frames = len(codes) + WARMUP
+    frames = len(codes) + warmup
     last = bench.PHASES * frames
     at = lambda number: edge(number, corner)
-    text = [bench.deck_head(corner, title), bench.supplies(corner), bench.clock(corner, START)]
+    text = [bench.deck_head(corner, title, klu=True), bench.supplies(corner), bench.clock(corner, START)]
 
     # input of each frame, changed at its phase 0 while the segments are open
     residues = list(residues) if residues is not None else [GAIN_RESIDUE] * len(codes)
     if len(residues) != len(codes):
         raise ValueError(f"{len(residues)} residues for {len(codes)} codes")
-    plan = [residues[0]] * WARMUP + residues + [residues[-1]]
+    plan = [residues[0]] * warmup + residues + [residues[-1]]
     for name, node, sign in (("inp", "vinp", 1), ("inn", "vinn", -1)):
         points = [(0.0, 0.9 + sign * plan[0] * bench.LSB / 2)]
         for frame, residue in enumerate(plan[1:], start=1):
@@ -72,7 +75,7 @@ def deck(corner, codes, levels, title="residue path", timestep=bench.TSTEP, opti
         text.append(bench.pulse_source(flip, flip, windows, corner))
 
     # current-DAC code of each frame, changed at 1.0 while the DAC is off
-    plan = [codes[0]] * WARMUP + list(codes)
+    plan = [codes[0]] * warmup + list(codes)
     for bit in range(6):
         points = [(0.0, corner.vdd * ((plan[0] >> bit) & 1))]
         for frame, code in enumerate(plan[1:], start=1):
@@ -86,14 +89,14 @@ def deck(corner, codes, levels, title="residue path", timestep=bench.TSTEP, opti
     lines = [f".options {options}"] * bool(options) + [f".tran {timestep} {stop:.4e}"]
     diff = "par('v(xcore.top2p)-v(xcore.top2n)')"
     for index in range(len(codes)):
-        lines.append(f".meas tran v2_{index} find {diff} at={at(bench.PHASES * (index + WARMUP + 1) + 0.5):.4e}")
+        lines.append(f".meas tran v2_{index} find {diff} at={at(bench.PHASES * (index + warmup + 1) + 0.5):.4e}")
     lines.append(f".meas tran hold_start find {diff} at={at(last + 1):.4e}")
     lines.append(f".meas tran hold_end find {diff} at={at(last + 6.5):.4e}")
     lines.append(f".meas tran step_before find {diff} at={at(last + 6.9):.4e}")
     lines.append(f".meas tran step_decide find {diff} at={START + (last + 7.5) * bench.PERIOD:.4e}")
     lines.append(f".meas tran step_after find {diff} at={at(last + 8.6):.4e}")
     stage1 = "par('v(xcore.top1p)-v(xcore.top1n)')"
-    first = bench.PHASES * WARMUP
+    first = bench.PHASES * warmup
     lines.append(f".meas tran s1_before find {stage1} at={at(first + 8) - 50e-12:.4e}")
     lines.append(f".meas tran s1_decide find {stage1} at={START + (first + 8.5) * bench.PERIOD:.4e}")
     lines.append(f".meas tran s1_settled find {stage1} at={at(first + 9) - 50e-12:.4e}")
@@ -158,10 +161,11 @@ def best_code(gain_by_code):
     return codes[index], 100 * errors[index]
 
 
-def two_sign_deck(corner, codes, levels, title):
+def two_sign_deck(corner, codes, levels, title, warmup=WARMUP):
     """A residue-path run that integrates every code at -16 and then +16 LSB."""
     doubled = [code for code in codes for _ in (0, 1)]
-    return deck(corner, doubled, levels, title=title, residues=[GAIN_RESIDUE, -GAIN_RESIDUE] * len(codes))
+    return deck(corner, doubled, levels, title=title, residues=[GAIN_RESIDUE, -GAIN_RESIDUE] * len(codes),
+                warmup=warmup)
 
 
 def two_sign_gains(log, count):

@@ -30,7 +30,7 @@ def read_times(stage, corner):
 
 def deck(corner, loop):
     at = lambda number: bench.edge(number, corner)
-    text = [bench.deck_head(corner, "array_weights: one flip at a time on both arrays"),
+    text = [bench.deck_head(corner, "array_weights: one flip at a time on both arrays", klu=True),
             bench.supplies(corner), bench.clock(corner, bench.START),
             bench.level_source("inp", "vinp", 0.9), bench.level_source("inn", "vinn", 0.9)]
 

@@ -3,7 +3,7 @@ current_dac tail current at code 32 into the residue amplifier, against 15 f C_s
 .include ../cells/residue_amp.sp
 
 * the switched capacitor's unit halves (xcsc's m) at this corner, in fF, read back from this source
-.param csc_units=40
+.param csc_units=18
 vcsc csc_ff 0 {csc_units*sw_cap_mim_ca*(1+sw_cap_mim_dw*1e6)**2*1e15}
 
 * supply ramp, and controls that follow it
@@ -46,8 +46,8 @@ xstage2_n outn 0 sky130_fd_pr__cap_mim_m3_1 w=13 l=13
 
 .control
 tran 100p 4.0021u
-* at code 32 the tail is (84 + 32) sink units over eight diode units a copy, each copy equal to the loop's mirror
-let ratio = (84 + 32)/8
+* at code 32 the tail is (84 + 32) sink units over four diode units a copy, each copy equal to the loop's mirror
+let ratio = (84 + 32)/4
 let clock = 160e6
 let csc = v(csc_ff)[0]*1e-15
 

@@ -24,7 +24,7 @@ rcode_held vdd_held code_held 50
 xheld clk_held code_held 0 0 0 0 0 code_held tail_held vdd_held 0 current_dac
 vmeter_held tail_held_src tail_held 0
 rload_held vdd_held tail_held_src 25k
-.ic v(xheld.loop_n)=0.691 v(xheld.loop_p)={vdd-1.18} v(xheld.sc_node)=0.151 v(xheld.bias)=0.840
+.ic v(xheld.loop_n)=0.654 v(xheld.loop_p)={vdd-1.106} v(xheld.sc_node)=0.148 v(xheld.bias)=0.842
 
 * both currents through the same 20 ns filter, 1 V per mA
 bfilter 0 filtered i=i(vmeter)

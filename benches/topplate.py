@@ -29,7 +29,7 @@ def deck(corner, loop):
     at = lambda number: bench.edge(number, corner)
     origins = [bench.PHASES * frame for frame in range(len(SIGNS) + 1)]
     busy = origins[:-1]
-    text = [bench.deck_head(corner, "topplate: stage-1 top plates at full scale of alternating sign"),
+    text = [bench.deck_head(corner, "topplate: stage-1 top plates at full scale of alternating sign", klu=True),
             bench.supplies(corner), bench.clock(corner, bench.START), inputs(corner)]
 
     # stage 1: sample, then every decision the way full scale takes it

@@ -1,14 +1,20 @@
 * barley-pipe converter core: the analog blocks, and the core with its sequencer
 
+* The receiver of the external clock and the driver of the core's clock line. The current DAC's
+* reference runs take their clock through it too, as its edges set the switched capacitor's charge.
+.subckt clock_buffer clk clk_int vdd vss
+xck1n clk_b clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xck1p clk_b clk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xck2n clk_int clk_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xck2p clk_int clk_b vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+.ends
+
 .subckt adc_analog vinp vinn vref clk clk_int track rst_top en1 up1_5 up1_4 up1_3 up1_2 up1_1 up1_0
 + dn1_5 dn1_4 dn1_3 dn1_2 dn1_1 dn1_0 pre_b dac_en steer en2 rst2 up2_5 up2_4 up2_3 up2_2 up2_1 up2_0
 + dn2_5 dn2_4 dn2_3 dn2_2 dn2_1 dn2_0 cal_code5 cal_code4 cal_code3 cal_code2 cal_code1 cal_code0 cmp1 cmp2 vdd vss
 
 * clock buffer
-xck1n clk_b clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xck1p clk_b clk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xck2n clk_int clk_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xck2p clk_int clk_b vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xclock clk clk_int vdd vss clock_buffer
 
 * reference decoupling, 40 pF
 xcref vref vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100 m=2

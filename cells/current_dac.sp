@@ -4,17 +4,23 @@
 * sample an instance and scales its spread by mult, not by m.
 
 * constant-gm loop
-* xgm is one finger of the residue amplifier's pair (LVT, 1.5/0.5 um, two fingers a side there) and
-* carries a quarter of the tail current at code 32, so it runs near the pair's current density.
+* xgm is a finger of the residue amplifier's pair (LVT, 1.5 um wide, two a side there) at twice
+* its length, so at an eighth of the tail current at code 32 it runs at the pair's current density
+* per square. Half the W/L of a pair finger at half the current halves the loop's static current
+* (about 14 uW at tt). Half a finger's width at its length (0.75/0.5 um) did the same, but its
+* threshold spread moved the loop current by up to 19 % over five seeds and one seed trimmed at
+* code 0 (dac_mismatch and trim benches, tt); the longer finger has four times the area.
 * The degenerated side has four such fingers at a quarter of the current, a 16:1 density ratio.
-xgm loop_n loop_n vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xgm_wide loop_p loop_n sc_node vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=4 mult=4
+xgm loop_n loop_n vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xgm_wide loop_p loop_n sc_node vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=4 mult=4
 xmirror_n loop_n loop_p vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 mult=4
 xmirror_p loop_p loop_p vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * The PMOS gate holds the loop's dominant pole. The filter shorts the switched capacitor at high
 * frequency, and below the PMOS pole that would raise the loop gain towards 1. With these two
-* capacitors the loop gain stays under 0.5 at every frequency and corner.
-xcloop loop_p vdd sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+* capacitors the loop gain stays under 0.5 at every frequency and corner. At half the loop current
+* the enable's kick on loop_p moved loop_n twice as far, 0.60 mV with 14 um (tt, extracted); 22 um
+* brings it to about 0.25 mV.
+xcloop loop_p vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * start-up
 * The sense device is LVT so that it holds start low at every corner once bias is up. With a
@@ -26,10 +32,11 @@ xstart loop_p start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.
 * switched-capacitor resistor
 xsc_on sc_top phase1 sc_node vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78
 xsc_off sc_top phase2 vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78
-* 20 stage-2 unit cells, each two 1x1 um halves. The drawn node adds about 16 fF of
-* fringe and wiring. With 40 halves the long-unit DAC trims at codes 8, 19 and 28 at
-* ff_hot, tt and ss_cold.
-xcsc sc_top vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=40 mult=40
+* 9 stage-2 unit cells, each two 1x1 um halves: half a pair finger's W/L in xgm needs half the gm,
+* so twice the resistance of the first 40 halves, whose node had about 16 fF of fringe and
+* wiring on top. With 20 halves the trim code fell from 20 to 8 at tt (gain bench, extracted),
+* as the wiring stayed; each half moves the trim code by about six.
+xcsc sc_top vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=18 mult=18
 xcfilter sc_node vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * non-overlapping phases
@@ -45,10 +52,11 @@ xnor2_pa nor2_mid clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as
 xnor2_pb phase2 phase1 nor2_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * DAC bias
-* Four copies into 32 diode units keep the unit current of one copy into eight, and give the bias
-* line four times the gm to charge the long units' gates (about 0.4 us to 2 % from a supply ramp).
+* Four copies into 16 diode units keep the sink unit current of the first loop, and give the bias
+* line the gm to charge the long units' gates (about 0.74 us to 2 % from a supply ramp at tt,
+* schematic). Three copies into 12 units let the window charge spread 0.13 % at tt.
 xcopy bias loop_p vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 mult=4
-xdiode bias bias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=12 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=32 mult=32
+xdiode bias bias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=12 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=16 mult=16
 * No filter capacitor on bias, so the line recovers from a wrong .ic start within a few en periods.
 * When en rises every sink leaves triode and hands part of its channel charge to the bias line,
 * a 93 mV kick with 0.5/8 um units and nothing to take it back (schematic). xbalance is a MOS

@@ -183,10 +183,11 @@ Blocks
      - 85 to 120 uV rms input noise over the corners (noise bench); under
        0.1 mV deviation from a line over the normal residue
    * - current_dac
-     - Constant-gm loop of 1.5/0.5 um LVT fingers (one for the gm device,
-       four for the degenerated side) with a switched capacitor of 40
-       stage-2 unit halves, a 10 x 10 um filter and a 14 x 14 um loop
-       capacitor, a
+     - Constant-gm loop of 1.5/1 um LVT fingers, a pair finger at twice its
+       length and half its current (one for the gm device, four for the
+       degenerated side), with a switched capacitor of 18 stage-2 unit halves, a
+       10 x 10 um filter and a 22 x 22 um loop capacitor, four bias copies
+       into 16 diode units, a
        non-overlap phase generator, and an LVT-sensed start-up device that
        is off at every corner once the DAC bias is up. The DAC is
        I = Iunit * (84 + code) from 0.5/12 um sinks. Each bit steers its
@@ -195,13 +196,13 @@ Blocks
        does not disturb the bias line. A MOS capacitor of the sinks' length,
        driven against the enable, takes back the charge that the sinks hand
        to the bias line when the enable turns them on.
-     - largest step 1.23 to 1.25 % over five seeds at tt, span 1.77 to 1.81
-       (dac_mismatch bench, CI run); best code 19 at tt, 8 at ff_hot and 28 at
-       ss_cold (gain bench, CI run); bias within 2 % 0.37 to 0.42 us after the
-       supply ramp (startup bench, CI run), all extracted; from vdd 53 uA
-       drawn and 39 uA as schematic at its trim code at tt, DAC alone
-       (design runs) (18.7 uA
-       for the 0.5/1 um schematic)
+     - largest step 1.19 to 1.28 % over five seeds at tt (dac_mismatch
+       bench); best codes 23, 31 and 8 at tt, ss_cold and ff_hot (gain
+       bench); bias within 2 % 0.13 to 0.67 us after the supply ramp
+       (startup bench); ripple on loop_n 0.22 to 0.26 mV (reference_stability
+       bench), all design runs on the extracted DAC. Half the loop current
+       brought the converter's analog power at tt from 221.5 to 195.0 uW
+       (sine bench, design run)
    * - cdac2
      - The same split switching as stage 1 with 1 x 1 um MIM halves, a NAND
        and a NOR per flip, and an LVT vref switch of 2.2 um on the 85 fF MSB
@@ -223,19 +224,19 @@ metal 3. The drain switches, dumps and precharge devices are mirrored about
 the pair's axis, and the two 16 x 16 um integration capacitors sit side by
 side on one vss plate, symmetric about the same axis (1050 um2).
 
-In the current DAC the 179 sink units of 0.5/12 um (the base, the diode and
+In the current DAC the 163 sink units of 0.5/12 um (the base, the diode and
 the six binary groups) share source strips in rows of four pairs, the lower
 half being the point image of the upper half, so every group's centroid is
 the array's centre, with dummy rows and row-end dummies. Each row's drain
 tracks run out to the buses with a vss shield between neighbours, because
 the common and spill sides move apart during the window and the 114 fF
 between the unshielded common and drain5 tracks bent the steps. The balance capacitor is a row of ten
-2/12 um fingers under the array. The loop's gm device is one finger of the
-amplifier's pair and the degenerated side four such fingers, each with
-tied dummies. The switched capacitor is 40 1 x 1 um MIM halves, the
-stage-2 unit cell. The routes to the capacitors run on four metal-4 levels,
+2/12 um fingers under the array. The loop's gm device is a finger of the
+amplifier's pair at twice its length (1.5/1 um, the same width and device) and
+the degenerated side four such fingers, each with tied dummies. The switched
+capacitor is 18 1 x 1 um MIM halves in two rows, the stage-2 unit cell. The routes to the capacitors run on four metal-4 levels,
 with loop_p on the highest and the bias and sc_node routes between it and
-en_b, because 0.73 fF from en_b moved the loop by 6 mV at every enable. The long units make the DAC about 22200 um2, six times
+en_b, because 0.73 fF from en_b moved the loop by 6 mV at every enable. The long units make the DAC about 22050 um2, six times
 its size with 0.5/1 um units.
 
 Benches and simulator settings
@@ -252,7 +253,7 @@ within 0.05% at every code.
 The trim bench then measures the predicted code and its neighbours.
 
 The gain bench integrates every one of the 64 codes at -16 and at +16 LSB, in
-four runs of sixteen codes, and takes G from the slope, so the path's offset
+two runs of 32 codes, and takes G from the slope, so the path's offset
 does not read as gain.
 
 The residue path (gain bench and the trim search) is the core without its
@@ -260,10 +261,27 @@ sequencer, driven by bench sources at the sequencer's own timing: every
 conversion frame samples, makes six stage-1 moves and integrates, so the
 current DAC sees the same enable pattern as in the converter. Its switched
 capacitor is open at DC, so an operating point cannot find the loop's bias.
-Every bench that needs the loop first runs the current DAC alone for 3 us
-from a supply ramp at the sequencer's enable timing, and starts its own runs
-from the levels that run settles to (``barley/reference.py``). No bench reads
-levels from an earlier run, so a new corner needs nothing typed in.
+Every bench that needs the loop first runs the current DAC for 3 us from a
+supply ramp at the sequencer's enable timing, into the residue amplifier with
+its precharge and steering and the stage-2 capacitance on its outputs, and
+starts its own runs from the levels that run settles to
+(``barley/reference.py``): the loop's nodes averaged over the last 200 ns, and
+the bias line one period after the last enable falls, as a run starts with the
+DAC off. No bench reads levels from an earlier run, so a new corner needs
+nothing typed in. The residue path then runs eight warm-up frames: with four,
+the codes of a trim search drifted by up to 0.8 % over the run under mismatch,
+and one seed trimmed 0.87 % off against 0.40 % with eight (trim bench, tt,
+extracted, design runs). The gain bench keeps four, as its two runs start at
+the ends of the code range, where codes 0 to 3 and 63 read up to 0.8 % low
+(ss_cold, design run); the best code lies between 8 and 33 at every corner.
+
+The converter, residue-path, top-plate and array-weight decks solve with
+KLU, which gave the same figures to six or seven digits as ngspice's default
+solver for a fifth to a quarter less CPU (trim probe, sine and array_weights
+at tt, topplate at ff_hot, design runs). The current DAC's mismatch deck ran
+more than ten times slower with KLU, and the reference stability deck moved
+its window spread in the third digit, so the DAC's own decks and the small
+comparator and amplifier decks keep the default solver.
 
 The transient runs use a 200 ps largest step and ngspice's default reltol of
 1e-3. On the residue path at tt (codes 20, 32 and 44, a design run of this

@@ -196,9 +196,10 @@ routed logic and stay open with it.
      - moderate
      - The gain was taken at one residue, while the model needs the
        amplifier's transfer over both signs out to +-48 LSB.
-     - The transfer bench prints D2s at nine residues from -48 to +48 LSB
-       at the trimmed code, the offset, and the departure from the line
-       through +-16 LSB, and writes them to transfer.txt for the model.
+     - The gain bench, after its 64 codes, prints D2s at nine residues
+       from -48 to +48 LSB at its best code, the offset, and the departure
+       from the line through +-16 LSB, and writes them to transfer.txt for
+       the model (a bench of its own until the CI time was cut).
      - own row residue_linearity at every corner
    * - 16
      - moderate
@@ -242,7 +243,8 @@ Crossed corners
 
 Each block's shortest bench was run once outside CI at the crossings of the
 specification's ranges that the locked corners leave out (``make crossings``,
-table in doc/crossings.rst, extracted amplifier and DAC, no mismatch).
+table in doc/crossings.rst, extracted amplifier and DAC, no mismatch). The
+figures below are from its last run, on the half-current constant-gm loop.
 
 .. list-table::
    :header-rows: 1
@@ -252,27 +254,29 @@ table in doc/crossings.rst, extracted amplifier and DAC, no mismatch).
      - Result
      - Covered by
    * - ss, 125 C, 1.71 V: amplifier headroom (finding 20)
-     - trims to code 36 at 0.01%
+     - trims to code 35 at 0.30%
      - own row gain_ss_hot_low in signoff/crossings.toml
    * - ff, -40 C, 1.89 V: reference stability (finding 19)
-     - trims to code 12 at 0.07%; loop ripple 0.36 mV, window charge
-       repeats within 0.07%
+     - trims to code 16 at 0.07%; loop ripple 0.12 mV, window charge
+       repeats within 0.06%
      - own rows gain_ff_cold_high, reference_ripple and
        reference_window_spread in signoff/crossings.toml
    * - ff, 125 C, 1.71 V; sf and fs at -40 C and 125 C
-     - every one trims within 0.3% (codes 11 to 35) and keeps the
-       stage-1 settling under 0.4 LSB; amplifier noise 86 to 137 uV;
-       top plates at most 1.94 V; comparator decides 1 mV in 0.47 to
-       0.83 ns
+     - every one trims within 0.22% (codes 12 to 36) and keeps the
+       stage-1 settling under 0.4 LSB; amplifier noise 86 to 128 uV;
+       top plates at most 1.84 V; comparator decides 1 mV in 0.59 to
+       0.65 ns
      - the table only
    * - ss, -40 C, 1.71 V with passives low
-     - trims to code 2 at 0.55%, two codes from the DAC's end
+     - trims to code 0 at 0.97%, the DAC's end (code 2 at 0.55% with the
+       whole-finger loop)
      - the table only
    * - ff, 125 C, 1.89 V with passives high
-     - the gain reaches only 7.79 at code 63, 2.6% under 8, so no code
-       meets the gain row there
+     - the gain reaches only 7.70 at code 63, 3.7% under 8 (7.79 with the
+       whole-finger loop), so no code meets the gain row there
      - listed in signoff/pending (crossing_ff_hot_rchigh)
    * - every crossing: reference ripple
-     - loop_n averaged over a clock period moves 0.21 to 0.57 mV once
-       en_b was routed away from loop_p (6.5 to 7.6 mV before)
+     - loop_n averaged over a clock period moves 0.12 to 0.48 mV with the
+       22 um loop capacitor (6.5 to 7.6 mV before en_b was routed away
+       from loop_p)
      - own row reference_ripple in signoff/crossings.toml

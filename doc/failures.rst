@@ -146,22 +146,57 @@ and 0.892 V over frames 1 to 5 of the trim search, a drift of a few percent
 of current across the frames being compared. The residue path now runs four
 warm-up frames instead of one. At ss_cold the 64-code gain curve's largest
 step is then 0.70 % and the trim search's steps 0.28 and 0.58 % (gain and
-trim benches, extracted, design runs).
+trim benches, extracted, design runs). With the half-current loop the
+settling took longer, and the trim search and the converter benches'
+prediction now run eight warm-up frames (see the loop's power note).
 
 Analog power over budget
 ------------------------
 
-With the long-unit DAC the analog power at tt rose from 163.1 to 221.3 uW
-(sine bench, design run), over the analog side's 200 uW share of the 500 uW
-power row, which leaves the logic about 250 uW after routing. The
-four bias copies, the balance capacitor's charge and the idle sinks' current
-into the spill follower account for it. One copy into eight diode units
-(with eight dummy sinks to fill the array's rows) brought it to 203.5 uW,
-still over, and the bias line then took 2.0 to 2.3 us to start against the
-2 us row, and the window charge spread 2.3 to 3.1 % against 0.1 %
-(startup and reference_stability benches, extracted). The four copies stay,
-and the budget is missed by 21 uW. Running the constant-gm loop at a lower
-current is the next attempt.
+With the long-unit DAC the analog power at tt rose from 163.1 to 221.5 uW
+(sine bench, CI run of the long-unit DAC), over the analog side's 200 uW share
+of the 500 uW power row, which leaves the logic about 250 uW after routing.
+Supply meters on each block of a dc run at tt (design run) put 96 uW in the
+DAC, and in it 50 uW in the constant-gm loop: 15 uA in the gm device and its
+degenerated side, and 12 uA in the four bias copies. The balance capacitor's
+charge, the idle sinks' current into the spill follower and the phase
+generator took the rest.
+
+Attempts:
+
+1. One copy into eight diode units (with eight dummy sinks to fill the
+   array's rows) brought it to 203.5 uW, still over, and the bias line then
+   took 2.0 to 2.3 us to start against the 2 us row, and the window charge
+   spread 2.3 to 3.1 % against 0.1 % (startup and reference_stability
+   benches, extracted).
+2. Two copies into 16 diode units (schematic, tt) cut 8 uW and started in
+   0.88 us, too little on its own; one copy with a start-up boost copy
+   switched by the start node still took 1.94 us and spread 2.0 %.
+3. Half the loop current: the gm device and the degenerated side's fingers
+   have half a pair finger's W/L at half the current, so they keep the
+   pair's current density, the switched capacitor gives twice the
+   resistance, and the four copies at half the current feed 16 diode units,
+   so the sinks' unit current stays. Four effects followed, each mended:
+
+   - The enable's kick on loop_p moved loop_n twice as far (ripple 0.60 mV
+     at tt, extracted); the loop capacitor went from 14 to 22 um, 0.24 mV.
+   - With 20 halves the trim code fell from 20 to 8 at tt, because the
+     switched capacitor's node keeps its wiring; 18 halves trim at 21, 27
+     and 10 at tt, ss_cold and ff_hot (trim bench, design runs, 0.75/0.5 um
+     fingers), and at 23, 31 and 8 with the 1.5/1 um fingers below (gain
+     bench, design runs).
+   - Three copies into 12 diode units would save another 3 uW but let the
+     window charge spread 0.13 % (schematic, tt), so four stay.
+   - With half a pair finger's width (0.75/0.5 um) the trimmed gain spread
+     twice as far over the five seeds (gain at code 32 from 8.10 to 9.53
+     against 8.37 to 9.10), and one seed trimmed at code 0 with 0.78 %
+     (trim bench, tt, extracted). The fingers are now 1.5/1 um, the pair's
+     width at twice its length, four times the area: 7.61 to 8.36 at code
+     32, trimmed within 0.40 % at codes 23 to 42 with eight warm-up frames
+     (0.87 % with four).
+
+   The analog power at tt is now 195.0 uW (sine bench, design run, extracted
+   amplifier and DAC), SNDR 61.88 dB.
 
 Amplifier headroom at slow, hot and low supply
 ----------------------------------------------
@@ -290,8 +325,8 @@ an offset of about 1.4 LSB (transfer bench, CI run), which put the code that
 the converter benches predicted about 9% high (gain 8.73 at code 17, against
 code 4 from the two-sign trim bench). The trim search, the converter
 benches' prediction and the 64-code gain bench now take G as the slope
-between -16 and +16 LSB. The gain bench runs every code at both residues in
-four runs of sixteen codes.
+between -16 and +16 LSB. The gain bench runs every code at both residues,
+now in two runs of 32 codes.
 
 Enable edge on the loop node
 ----------------------------

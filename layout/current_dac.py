@@ -5,7 +5,7 @@ import math
 from devices import CONTACTED, Cell, mos, tap, mim
 
 # loop sizes, as in the schematic
-GM = (1.5, 0.5)             # w, l of one finger of xgm and xgm_wide, LVT
+GM = (1.5, 1.0)             # w, l of one finger of xgm and xgm_wide, LVT: a pair finger at twice its length
 GM_FINGERS = 1              # xgm
 GM_WIDE_FINGERS = 4         # xgm_wide
 MIRROR = (2, 1)             # w, l of one PMOS unit of xmirror_n, xmirror_p and xcopy
@@ -16,11 +16,11 @@ START_LOAD = (0.42, 20)
 START_SENSE = (2, 0.5)      # LVT
 START = (0.42, 0.5)
 SC_SWITCH = 1.1
-CLOOP = 14                  # side of each MIM, um
+CLOOP = 22                  # side of each MIM, um
 CFILTER = 10
 CBALANCE = 2.85
-SC_UNITS = 40               # 1 x 1 um halves of the switched capacitor
-DIODE = 32                  # units of xdiode in the sink array
+SC_UNITS = 18               # 1 x 1 um halves of the switched capacitor
+DIODE = 16                  # units of xdiode in the sink array
 
 # DAC sizes
 UNIT = (0.5, 12.0)
@@ -66,7 +66,7 @@ CAP_Y = LEVEL[-1] + 1.8
 PLATE = 0.5
 CAP_GAP = 1.0
 CAP_PITCH = 2.0
-SC_COLUMNS = 8
+SC_COLUMNS = 9
 SC_EXIT = 2                 # the column whose top plates run down to sc_top
 
 # track of each net in the logic strip, 0 nearest the nfets
@@ -386,7 +386,8 @@ def loop(logic):
     low, high = N_TOP + 0.22, N_TOP + 0.59
     cell.box("met1", device.gate_x(1) - 0.115, low, device.gate_x(GM_WIDE_FINGERS) + 0.115, high)
     logic.column(device.gate_x(GM_WIDE_FINGERS // 2), "loop_n", "n")
-    for net, height in (("loop_p", N_TOP - 0.3), ("sc_node", N_TOP - GM[0] + 0.3)):
+    # one met2 track near each edge of the fingers
+    for net, height in (("loop_p", N_TOP - 0.16), ("sc_node", N_TOP - GM[0] + 0.16)):
         members = [device.strip_x(index) for index, name in enumerate(strips) if name == net][1:-1] \
             if net == "loop_p" else [device.strip_x(index) for index, name in enumerate(strips) if name == net]
         for sx in members:
