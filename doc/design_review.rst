@@ -244,7 +244,8 @@ Crossed corners
 Each block's shortest bench was run once outside CI at the crossings of the
 specification's ranges that the locked corners leave out (``make crossings``,
 table in doc/crossings.rst, extracted amplifier and DAC, no mismatch). The
-figures below are from its last run, on the half-current constant-gm loop.
+figures below are from its last run, on the half-current constant-gm loop
+of commit ceb1bf6.
 
 .. list-table::
    :header-rows: 1
@@ -254,29 +255,28 @@ figures below are from its last run, on the half-current constant-gm loop.
      - Result
      - Covered by
    * - ss, 125 C, 1.71 V: amplifier headroom (finding 20)
-     - trims to code 35 at 0.30%
+     - trims to code 35 at 0.04%
      - own row gain_ss_hot_low in signoff/crossings.toml
    * - ff, -40 C, 1.89 V: reference stability (finding 19)
-     - trims to code 16 at 0.07%; loop ripple 0.12 mV, window charge
+     - trims to code 17 at 0.22%; loop ripple 0.13 mV, window charge
        repeats within 0.06%
      - own rows gain_ff_cold_high, reference_ripple and
        reference_window_spread in signoff/crossings.toml
    * - ff, 125 C, 1.71 V; sf and fs at -40 C and 125 C
-     - every one trims within 0.22% (codes 12 to 36) and keeps the
+     - every one trims within 0.34% (codes 16 to 35) and keeps the
        stage-1 settling under 0.4 LSB; amplifier noise 86 to 128 uV;
        top plates at most 1.84 V; comparator decides 1 mV in 0.59 to
        0.65 ns
      - the table only
    * - ss, -40 C, 1.71 V with passives low
-     - trims to code 0 at 0.97%, the DAC's end (code 2 at 0.55% with the
-       whole-finger loop)
+     - trims to code 2 at 0.20%, two codes from the DAC's end
      - the table only
    * - ff, 125 C, 1.89 V with passives high
-     - the gain reaches only 7.70 at code 63, 3.7% under 8 (7.79 with the
-       whole-finger loop), so no code meets the gain row there
+     - the gain reaches only 7.75 at code 63, 3.2% under 8 (7.79 with the
+       whole-current loop), so no code meets the gain row there
      - listed in signoff/pending (crossing_ff_hot_rchigh)
    * - every crossing: reference ripple
-     - loop_n averaged over a clock period moves 0.12 to 0.48 mV with the
+     - loop_n averaged over a clock period moves 0.13 to 0.49 mV with the
        22 um loop capacitor (6.5 to 7.6 mV before en_b was routed away
        from loop_p)
      - own row reference_ripple in signoff/crossings.toml

@@ -361,3 +361,29 @@ plan's timing has it. The benches now move the input one period after the
 sampling instant, at 7.5, and the mid-scale conversions read 513 and 513 at
 ff_hot and 512 and 512 at ss_cold (overrange bench, design runs, extracted
 amplifier and DAC). The hold time is in the README's use section.
+
+CI over its half hour
+---------------------
+
+The whole sign-off took 39.6 minutes on 8 cores against 30 (CI run of
+ff0e121). Sixteen copies of one residue-path run on the 8 cores took 2.1 times
+as long as eight copies (design run), so running fewer jobs at once would not
+help: CI is bound by the total simulation work, and the converter and
+residue-path runs are most of it. Attempts:
+
+1. KLU as the linear solver on the converter, residue-path, top-plate and
+   array-weight decks: the same figures to six or seven digits for a fifth to
+   a quarter less CPU a run. On the current DAC's mismatch deck it ran more
+   than ten times slower, and on the reference stability deck it moved the
+   window spread, so those keep the default solver.
+2. The gain bench in two runs of 32 codes instead of four of 16, and the
+   amplifier's transfer inside the gain bench at its best code, which saves a
+   reference run and a trim search a corner.
+3. A larger time step (500 ps and 1 ns largest step) and Gear integration on
+   the trim search's first run: no faster, and Gear moved the gain by 0.1 %.
+
+CI then took 33.8 minutes (CI run of ceb1bf6), still over. Part of the saving
+went into eight warm-up frames for the trim search and the converter benches'
+prediction, which the half-current loop needs (see the loop's power note).
+Each converter bench still finds its own trim code first, in a residue-path
+run of 15 frames before its conversions.

@@ -27,19 +27,19 @@ and the sequencer is synthesizable SystemVerilog that runs inside ngspice throug
 The residue amplifier and the current DAC are drawn, pass signoff's DRC and LVS, and are simulated as extracted
 from their layouts (capacitance only; the DAC's parallel units folded into one instance each) in every bench. The
 other analog blocks are schematics with junction areas and estimated wire loads, and the sequencer runs as RTL in
-d_cosim. There is no model yet. Each figure names its run: "CI" is the `bash .ci/run` of commit ff0e121 on a
+d_cosim. There is no model yet. Each figure names its run: "CI" is the `bash .ci/run` of commit ceb1bf6 on a
 clean clone with an empty HOME, "design" a `signoff sim` of that bench made while designing, after the last
 circuit change, and `make sine` the README's first command on a fresh clone.
 
 | Row (specification) | Limit | Figure | Corner | Bench (run) | Source |
 |---|---|---|---|---|---|
-| sine_typical: SNDR, 4.69 MHz, -0.5 dBFS, 32 points | at least 56 dB | 62.02 dB (SFDR 67.4 dB, code 20) | tt | sine (CI, and `make sine`) | extracted amplifier and DAC, with the sequencer |
+| sine_typical: SNDR, 4.69 MHz, -0.5 dBFS, 32 points | at least 56 dB | 62.02 dB (SFDR 67.4 dB, code 23) | tt | sine (CI, and `make sine`) | extracted amplifier and DAC, with the sequencer |
 | dc_levels: largest error of 8 DC levels | at most 2 LSB | 0, 0, 2.0 LSB (ff_hot reads 34 for 32 and 990 for 992) | tt, ss_cold, ff_hot | dc (CI) | as above |
-| residue_gain: best \|G/8 - 1\| over 64 codes | at most 1 % | 0.106, 0.087, 0.214 % | tt, ss_cold, ff_hot | gain (CI) | extracted |
+| residue_gain: best \|G/8 - 1\| over 64 codes | at most 1 % | 0.069, 0.240, 0.331 % (codes 23, 31, 8) | tt, ss_cold, ff_hot | gain (CI) | extracted |
 | residue_noise: .noise estimate | at most 200 uV rms | 102.2, 87.5, 122.9 uV rms | tt, ss_cold, ff_hot | noise (CI) | extracted |
 | supply_rejection: code shift, 50 mV at 2.5 MHz on vdd | at most 1 LSB | 0, 0 LSB | tt, ss_cold | psrr (CI) | extracted amplifier and DAC |
-| bias_startup: reference within 2 % after the ramp | at most 2000 ns | 391, 415, 369 ns | tt, ss_cold, ff_hot | startup (CI) | extracted DAC |
-| power: supplies and vref, plus routed logic | at most 500 uW | analog 221.5 uW; synthesized sequencer 564 uW (not routed): pending | tt | `make sine`; logic (CI) | as above; logic synthesized |
+| bias_startup: reference within 2 % after the ramp | at most 2000 ns | 574, 669, 133 ns | tt, ss_cold, ff_hot | startup (CI) | extracted DAC |
+| power: supplies and vref, plus routed logic | at most 500 uW | analog 194.8 uW; synthesized sequencer 564 uW (not routed): pending | tt | sine and logic (CI) | as above; logic synthesized |
 | logic_reset: unknown outputs after reset | 0 | 0 | - | logic (CI) | RTL in Icarus |
 
 The calibration, SNDR over corners, DNL and model-agreement rows need the real-number model, and the logic rows
@@ -47,42 +47,44 @@ need the routed logic; they and every other unmet figure are in `signoff/pending
 
 | Own row (signoff/barley.toml, crossings.toml, current_dac.toml) | Limit | Figure | Bench (run) | Source |
 |---|---|---|---|---|
-| stage1_settling, stage2_hold | 1 LSB, 0.1 LSB | 0.006, 0.321, 0.434 LSB; at most 7.6e-5 LSB (tt, ss_cold, ff_hot) | gain (CI) | extracted amplifier and DAC |
-| gain_ss_hot_low, gain_ff_cold_high: trimmed \|G/8 - 1\| | at most 1 % | 0.013 % (code 36), 0.069 % (code 12) | trim (CI, signoff/crossings.toml) | extracted |
-| gain_trim_mismatch: trimmed gain, 5 seeds | at most 1 % | 0.196 to 0.278 % | trim (CI) | extracted |
-| dac_step: largest current step, 5 seeds | at most 1.35 % | 1.227 to 1.251 % (1.53 to 2.53 % with the 0.5/1 um units) | dac_mismatch (CI) | extracted DAC |
+| stage1_settling, stage2_hold | 1 LSB, 0.1 LSB | 0.008, 0.321, 0.436 LSB; at most 7.1e-5 LSB (tt, ss_cold, ff_hot) | gain (CI) | extracted amplifier and DAC |
+| gain_ss_hot_low, gain_ff_cold_high: trimmed \|G/8 - 1\| | at most 1 % | 0.035 % (code 35), 0.216 % (code 17) | trim (CI, signoff/crossings.toml) | extracted |
+| gain_trim_mismatch: trimmed gain, 5 seeds | at most 1 % | 0.042 to 0.403 % | trim (CI) | extracted |
+| dac_step: largest current step, 5 seeds | at most 1.35 % | 1.188 to 1.277 % (1.53 to 2.53 % with the 0.5/1 um units) | dac_mismatch (CI) | extracted DAC |
 | dac_span: I(63)/I(0) | at least 1.7 | 1.78, 1.77, 1.81 | dac_mismatch (CI, signoff/current_dac.toml) | extracted DAC |
-| reference_ripple | at most 0.6 mV | 0.33, 0.29, 0.27 mV; 0.21 to 0.57 mV at the nine crossings (6.2 to 7.6 mV before en_b was rerouted) | reference_stability (CI) | extracted DAC |
-| reference_window_spread | at most 0.1 % | 0.040, 0.038, 0.043 %; 0.023 to 0.066 % at the crossings | reference_stability (CI) | extracted DAC |
+| reference_ripple | at most 0.6 mV | 0.26, 0.25, 0.22 mV; 0.13 to 0.49 mV at the nine crossings (6.2 to 7.6 mV before en_b was rerouted) | reference_stability (CI) | extracted DAC |
+| reference_window_spread | at most 0.1 % | 0.048, 0.046, 0.050 %; 0.028 to 0.077 % at the crossings | reference_stability (CI) | extracted DAC |
 | topplate_max, stage1_tracking (ff_hot) | 1.95 V, 0.25 LSB | 1.929 V, 0.007 LSB | topplate (CI) | schematic cdac1, extracted amplifier and DAC |
 | overrange_clip, overrange_recovery (ss_cold, ff_hot) | 0 codes, 2 LSB | 1023 and 0 exact; 0 and 1 LSB after them | overrange (CI) | extracted amplifier and DAC |
-| residue_linearity: departure at +-48 LSB | at most 4 % | 2.40, 2.63, 2.22 % | transfer (CI) | extracted amplifier and DAC |
-| amp_offset: 5 seeds | at most 16 LSB | 1.04 to 5.84 LSB | amp_offset (CI) | extracted amplifier and DAC |
+| residue_linearity: departure at +-48 LSB | at most 4 % | 2.32, 2.41, 2.28 % | gain (CI) | extracted amplifier and DAC |
+| amp_offset: 5 seeds | at most 16 LSB | 1.03 to 5.85 LSB | amp_offset (CI) | extracted amplifier and DAC |
 | stage1_weights, stage2_weights: 5 seeds | at most 0.125 LSB | 0.078 and 0.011 LSB | array_weights (CI) | schematic arrays |
 | comparator_offset (5 seeds, tt), comparator_decision (ss_cold) | 16 mV, 2 ns | 11.15 mV, 0.84 ns | comparator_offset (CI) | schematic |
 
 | Design figure | Value | Run |
 |---|---|---|
-| `make sine` on a fresh clone | 62.02 dB SNDR, 67.4 dB SFDR, trim code 20, exit 0 after 5.1 minutes | `make sine` |
-| analog power at tt (supplies and vref, 10 MS/s) | 221.5 uW, over the analog side's 200 uW share (163.1 uW with the 0.5/1 um DAC): pending | `make sine` |
-| CPU time of one whole-converter conversion | 21 s of one core at tt (31 s with 8 cores shared by every CI run) | `make sine`, CI |
-| crossed corners | every crossing trims within 0.6 % except ff at 125 C, 1.89 V with passives high (7.79 at code 63, 2.6 % low), and ss at -40 C, 1.71 V with passives low trims at code 2 | `make crossings`, [doc/crossings.rst](doc/crossings.rst) |
+| `make sine` on a fresh clone | 62.02 dB SNDR, 67.4 dB SFDR, trim code 23, the 32 codes printed, exit 0 after 7.6 minutes while `make crossings` shared the cores | `make sine` |
+| analog power at tt (supplies and vref, 10 MS/s) | 194.8 uW, within the analog side's 200 uW share (221.5 uW with the whole-current constant-gm loop, 163.1 uW with the 0.5/1 um DAC) | sine (CI) |
+| CPU time of one whole-converter conversion | 19 s of one core at tt with KLU (28.6 s with 8 cores shared by every CI run) | `make sine`, CI |
+| crossed corners | every crossing trims within 0.34 % except ff at 125 C, 1.89 V with passives high (7.75 at code 63, 3.2 % low), and ss at -40 C, 1.71 V with passives low trims at code 2 | `make crossings`, [doc/crossings.rst](doc/crossings.rst) |
 | residue amplifier noise breakdown | the four pair fingers carry 98 %; the fitted gamma of 1.7 is the kit's LVT noise model | per-device .noise on the extracted amplifier, [doc/design.rst](doc/design.rst) |
 
 The gain against the current-DAC code at the three corners (the datasheet's first curve), from the gain bench
-(design runs of the last circuits, extracted amplifier and DAC, both residue signs at every code):
+(CI run of ceb1bf6, extracted amplifier and DAC, both residue signs at every code; codes 0 to 3 and 63 start the
+bench's two runs and read up to 0.8 % low, see doc/design.rst):
 
 ![gain against code](doc/img/gain_vs_code.png)
 
-CI took 39.6 minutes on 8 cores (`bash .ci/run`, clean clone, empty HOME, nothing else running), over the 30
-minutes aimed at. residue_amp, current_dac and crossings end SIGNOFF PASS, and barley ends SIGNOFF OPEN with every
-failure on the pending list. The four configurations run side by side and use about 305 core-minutes. The gain
-bench is the largest part (128 integrations and four warm-up frames in each of its four runs, about 33 core-minutes a
-corner), then the mismatch samples and the converter benches.
+CI took 33.8 minutes on 8 cores (`bash .ci/run` of ceb1bf6, clean clone, empty HOME, nothing else running), still
+over the 30 minutes aimed at (39.6 minutes before KLU and the merged transfer). residue_amp, current_dac and
+crossings end SIGNOFF PASS, and barley ends SIGNOFF OPEN with every failure on the pending list. The four
+configurations run side by side and use about 258 core-minutes. The gain bench is the largest part (128
+integrations in two runs a corner, and the transfer at the best code), then the converter benches, each of which
+finds its own trim code first, and the mismatch samples.
 
 The drawn blocks, from `make layout-png`:
 
-| residue_amp (1050.5 um2) | current_dac (22234 um2) |
+| residue_amp (1050.5 um2) | current_dac (22054 um2) |
 |---|---|
 | ![residue amplifier layout](doc/img/residue_amp.png) | ![current DAC layout](doc/img/current_dac.png) |
 
@@ -97,7 +99,8 @@ needs matplotlib.
 
 ## Use
 
-Convert a sine at typical and print its 32 codes and SNDR (5.1 minutes on a fresh clone with 8 idle cores):
+Convert a sine at typical and print its 32 codes and SNDR (7.6 minutes on a fresh clone of ceb1bf6, with the 8
+cores shared with another simulation):
 
     python3 -m pip install numpy pytest && make sine
 
