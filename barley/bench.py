@@ -73,10 +73,9 @@ def deck_head(corner, title, klu=False):
     with KLU: on the residue-path, converter, top-plate and array-weight decks it
     gave the same figures to six or seven digits for a fifth to a quarter less
     CPU (trim probe, sine and array_weights at tt, topplate at ff_hot, design
-    runs). On the current DAC's
-    mismatch deck it ran more than ten times slower, and on the reference
-    stability deck it moved the window spread in the third digit, so it is only
-    asked for where it was tried."""
+    runs). On the current DAC's mismatch deck it ran more than ten times slower,
+    and on the reference stability deck it moved the window spread in the third
+    digit, so it is only asked for where it was tried."""
     return "\n".join([
         title,
         f'.include "{corner.header}"',
@@ -95,6 +94,14 @@ def pulse_source(name, node, times, corner, impedance=50):
     for start, stop in times:
         points += [(start, 0.0), (start + 100e-12, corner.vdd), (stop, corner.vdd), (stop + 100e-12, 0.0)]
     return _pwl(name, node, points, impedance)
+
+
+def inverted_points(windows, corner):
+    """PWL points of an active-low control: high except in the (start, stop) windows."""
+    points = [(0.0, corner.vdd)]
+    for start, stop in windows:
+        points += [(start, corner.vdd), (start + 100e-12, 0.0), (stop, 0.0), (stop + 100e-12, corner.vdd)]
+    return points
 
 
 def level_source(name, node, level, impedance=50):

@@ -5,9 +5,10 @@ operating point cannot find the loop's bias. Each bench that needs the loop
 first runs the DAC from a supply ramp at the sequencer's enable timing, clocked
 through the core's clock buffer, into the residue amplifier with its precharge
 and steering and the stage-2 arrays' capacitance on its outputs, and starts its
-own runs from the levels that run settles to. The loop's nodes are averaged over the last 200 ns. The bias line
-is read one period after the enable falls, because a run starts with the DAC
-off and the line relaxes from there as it does after each window.
+own runs from the levels that run settles to. The loop's nodes are averaged
+over the last 200 ns. The bias line is read one period after the enable falls,
+because a run starts with the DAC off and the line relaxes from there as it
+does after each window.
 """
 
 from . import bench
@@ -30,9 +31,6 @@ def deck(corner, code=32):
     # the last whole conversion: its enable falls at phase 16, the bias is read at phase 17
     conversion -= 1
     bias_at = at(17)
-    pre_b = [(0.0, corner.vdd)]
-    for start, stop in precharge:
-        pre_b += [(start, corner.vdd), (start + 100e-12, 0.0), (stop, 0.0), (stop + 100e-12, corner.vdd)]
     top = corner.vdd - 0.43
     return "\n".join([
         "current DAC reference levels from a supply ramp",
@@ -46,7 +44,7 @@ def deck(corner, code=32):
         "xclock clk clk_int vdd 0 clock_buffer",
         "cwclk clk_int 0 40f",
         bench.pulse_source("en", "en", windows, corner),
-        bench.pwl_source("pre_b", "pre_b", pre_b),
+        bench.pwl_source("pre_b", "pre_b", bench.inverted_points(precharge, corner)),
         bench.pulse_source("steer", "steer", steer, corner),
         bench.code_sources(code, corner, "code"),
         "xdac clk_int code5 code4 code3 code2 code1 code0 en tail vdd 0 current_dac",

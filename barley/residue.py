@@ -103,19 +103,11 @@ def deck(corner, codes, levels, title="residue path", timestep=bench.TSTEP, opti
     return "\n".join(text + lines + [".end", ""])
 
 
-def _inverted(windows, corner):
-    """Active-low control: high except in the windows."""
-    points = [(0.0, corner.vdd)]
-    for start, stop in windows:
-        points += [(start, corner.vdd), (start + 100e-12, 0.0), (stop, 0.0), (stop + 100e-12, corner.vdd)]
-    return points
-
-
 def amplifier_controls(origins, corner):
     """Precharge, tail on, integration and stage-2 reset in each frame that starts at these edges."""
     at = lambda number: edge(number, corner)
     return "".join([
-        bench.pwl_source("pre_b", "pre_b", _inverted([(at(o + 7.5), at(o + 13.5)) for o in origins], corner)),
+        bench.pwl_source("pre_b", "pre_b", bench.inverted_points([(at(o + 7.5), at(o + 13.5)) for o in origins], corner)),
         bench.pulse_source("dac_en", "dac_en", [(at(o + 13), at(o + 16)) for o in origins], corner),
         bench.pulse_source("steer", "steer", [(at(o + 14), at(o + 16)) for o in origins], corner),
         bench.pulse_source("rst2", "rst2", [(at(o + 7), at(o + 14)) for o in origins], corner)])

@@ -7,9 +7,9 @@
 * xgm is a finger of the residue amplifier's pair (LVT, 1.5 um wide, two a side there) at twice
 * its length, so at an eighth of the tail current at code 32 it runs at the pair's current density
 * per square. Half the W/L of a pair finger at half the current halves the loop's static current
-* (about 14 uW at tt). Half a finger's width at its length (0.75/0.5 um) did the same, but its
-* threshold spread moved the loop current by up to 19 % over five seeds and one seed trimmed at
-* code 0 (dac_mismatch and trim benches, tt); the longer finger has four times the area.
+* (about 14 uW at tt). Half a finger's width at its length (0.75/0.5 um) did the same, but over
+* five seeds the trimmed gain at code 32 spread from 8.10 to 9.53 and one seed trimmed at code 0
+* (trim bench, tt, extracted); the longer finger, four times the area, gives 7.61 to 8.36.
 * The degenerated side has four such fingers at a quarter of the current, a 16:1 density ratio.
 xgm loop_n loop_n vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xgm_wide loop_p loop_n sc_node vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=4 mult=4
@@ -53,8 +53,9 @@ xnor2_pb phase2 phase1 nor2_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1
 
 * DAC bias
 * Four copies into 16 diode units keep the sink unit current of the first loop, and give the bias
-* line the gm to charge the long units' gates (about 0.74 us to 2 % from a supply ramp at tt,
-* schematic). Three copies into 12 units let the window charge spread 0.13 % at tt.
+* line the gm to charge the long units' gates (0.57 us to 2 % from a supply ramp at tt, 0.67 us
+* at ss_cold; startup bench, CI, extracted). Three copies into 12 units let the window charge
+* spread 0.13 % at tt (schematic).
 xcopy bias loop_p vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 mult=4
 xdiode bias bias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=12 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=16 mult=16
 * No filter capacitor on bias, so the line recovers from a wrong .ic start within a few en periods.

@@ -628,6 +628,8 @@ def capacitors(cell, pins):
     # switched capacitor units on one vss plate, their top plates joined along each row
     left = SPINE + 0.9
     rows = -(-SC_UNITS // SC_COLUMNS)
+    # a short last row must reach the exit column, or its units are left floating
+    assert SC_UNITS % SC_COLUMNS == 0 or SC_UNITS % SC_COLUMNS > SC_EXIT, "the last row misses the exit column"
     bottom = CAP_Y + PLATE
     centres = []
     for unit in range(SC_UNITS):
