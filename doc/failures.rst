@@ -184,7 +184,7 @@ Attempts:
      switched capacitor's node keeps its wiring; 18 halves trim at 21, 27
      and 10 at tt, ss_cold and ff_hot (trim bench, design runs, 0.75/0.5 um
      fingers), and at 23, 31 and 8 with the 1.5/1 um fingers below (gain
-     bench, design runs).
+     bench, design runs, extracted).
    - Three copies into 12 diode units would save another 3 uW but let the
      window charge spread 0.13 % (schematic, tt), so four stay.
    - With half a pair finger's width (0.75/0.5 um) the trimmed gain spread
@@ -361,6 +361,21 @@ plan's timing has it. The benches now move the input one period after the
 sampling instant, at 7.5, and the mid-scale conversions read 513 and 513 at
 ff_hot and 512 and 512 at ss_cold (overrange bench, design runs, extracted
 amplifier and DAC). The hold time is in the README's use section.
+
+Drawn loop at the new sizes
+---------------------------
+
+Two layout slips met while the loop was resized, both caught by the LVS
+match in ``make layout``:
+
+- With 0.75 um fingers the degenerated side's loop_p and sc_node met2 tracks,
+  placed 0.3 um inside each edge, landed 0.15 um apart and shorted the two
+  nets. The tracks now sit 0.16 um inside each edge, their via pads 0.14 um
+  apart even on 0.75 um fingers.
+- With 18 switched-capacitor halves on rows of eight, the short last row held
+  columns 0 and 1 only, missed the exit column 2 that carries the top plates
+  down to sc_top, and floated. The rows are now nine long, and the script
+  asserts that a short last row reaches the exit column.
 
 CI over its half hour
 ---------------------
