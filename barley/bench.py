@@ -2,6 +2,7 @@
 
 import concurrent.futures
 import dataclasses
+import math
 import os
 import re
 import subprocess
@@ -174,16 +175,20 @@ _ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s
 
 
 def measures(log, names):
-    """Values of ngspice .meas lines ('name = value') in a log; each must be there."""
+    """Values of ngspice .meas lines ('name = value') in a log; each must be there
+    and read as a finite number (ngspice prints nan and failed measures too)."""
     found = {}
     for name in names:
         match = re.search(rf"(?im)^\s*{re.escape(name)}\s*=\s*(\S+)", log)
         if not match:
             raise RecordError(f"the log has no measure {name}")
         try:
-            found[name] = float(match[1])
+            value = float(match[1])
         except ValueError:
-            raise RecordError(f"the measure {name} reads {match[1]!r}") from None
+            value = math.nan
+        if not math.isfinite(value):
+            raise RecordError(f"the measure {name} reads {match[1]!r}")
+        found[name] = value
     return found
 
 
@@ -202,4 +207,6 @@ def average_power(table, name, volts, start, stop):
     if window.sum() < 2:
         raise RecordError(f"the record has no points between {start} and {stop}")
     charge = np.trapezoid(current[window], time[window])
+    if not np.isfinite(charge):
+        raise RecordError(f"the current of {name} is not a number between {start} and {stop}")
     return -volts * charge / (time[window][-1] - time[window][0])

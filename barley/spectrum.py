@@ -42,6 +42,10 @@ def sfdr_db(codes, signal_bin):
     if not 0 < signal_bin < power.size:
         raise RecordError(f"signal bin {signal_bin} is outside 1 to {power.size - 1}")
     others = np.delete(power[1:], signal_bin - 1)
+    if power[signal_bin] <= 0:
+        raise RecordError("the record holds no signal")
+    if others.max() <= 0:
+        raise RecordError("the record holds nothing beside the signal, so it is not a converter's output")
     return 10 * np.log10(power[signal_bin] / others.max())
 
 

@@ -55,20 +55,30 @@ def deck(corner, levels):
     return "\n".join(text + [".end", ""])
 
 
+def gain_offset(values):
+    """Voltage gain from the +8 and -8 LSB frames, and the input offset (signed)
+    and drift (V) from the two zero frames."""
+    gain = (values["out2"] - values["out3"]) / (2 * STEP)
+    if not gain > 0:
+        raise RecordError(f"the amplifier's gain reads {gain:.4g}")
+    offset = (values["out1"] + values["out4"]) / 2 / gain
+    drift = abs(values["out4"] - values["out1"]) / gain
+    return gain, offset, drift
+
+
 def main():
     corner = bench.corner_from_environment()
     levels = reference.settle(corner, corner.folder)
     log = bench.run({"offset": deck(corner, levels)}, corner.folder)["offset"]
     values = bench.measures(log, [f"out{frame}" for frame in range(1, len(FRAMES))] + ["common"])
-    gain = (values["out2"] - values["out3"]) / (2 * STEP)
-    if gain <= 0:
-        raise RecordError(f"the amplifier's gain reads {gain:.4g}")
-    offset = (values["out1"] + values["out4"]) / 2 / gain
+    gain, offset, drift = gain_offset(values)
     print(f"voltage_gain = {gain:.4f}")
     print(f"output_drop_mv = {(corner.vdd - values['common'] / 2) * 1e3:.2f}")
-    print(f"drift_lsb = {abs(values['out4'] - values['out1']) / gain / bench.LSB:.4f}")
+    print(f"drift_lsb = {drift / bench.LSB:.4f}")
     print(f"offset_mv = {abs(offset) * 1e3:.4f}")
     print(f"offset_lsb = {abs(offset) / bench.LSB:.4f}")
+    # amplifier, DAC and stage-2 array only, counted as residue-path frames all the same
+    print(f"frames = {len(FRAMES) + 1}")
 
 
 if __name__ == "__main__":

@@ -1,5 +1,6 @@
 """Bit weights of both arrays, from each half's step at the top plates."""
 
+import math
 import sys
 from pathlib import Path
 
@@ -81,7 +82,7 @@ def weights(values, stage):
             halves[("p", "b", bit)], halves[("n", "a", bit)] = step_p, -step_n
         else:
             halves[("p", "a", bit)], halves[("n", "b", bit)] = -step_p, step_n
-    if min(halves.values()) <= 0:
+    if not all(math.isfinite(step) and step > 0 for step in halves.values()):
         raise RecordError(f"a stage-{stage} half moved the wrong way or not at all")
     total = {side: sum(step for key, step in halves.items() if key[0] == side) for side in "pn"}
     share = {key: step / total[key[0]] for key, step in halves.items()}
@@ -90,6 +91,13 @@ def weights(values, stage):
     found = [(rise + fall) / 2 for rise, fall in zip(up, down)]
     offset = sum(rise - fall for rise, fall in zip(up, down)) / 2
     return found, offset, total
+
+
+def largest_error(found, stage):
+    """The largest |weight - ideal| of a stage, in LSB."""
+    if len(found) != len(IDEAL[stage]):
+        raise RecordError(f"{len(found)} stage-{stage} weights against {len(IDEAL[stage])} bits")
+    return max(abs(weight - ideal) for weight, ideal in zip(found, IDEAL[stage]))
 
 
 def main():
@@ -106,10 +114,13 @@ def main():
             print(f"weight{stage}_{bit} = {weight:.4f}")
             rows.append(f"{stage} {bit} {weight:.5f}\n")
         print(f"stage{stage}_offset_lsb = {abs(offset):.4f}")
-        print(f"stage{stage}_error_lsb = {max(abs(weight - ideal) for weight, ideal in zip(found, IDEAL[stage])):.4f}")
+        print(f"stage{stage}_error_lsb = {largest_error(found, stage):.4f}")
         print(f"alpha{stage} = {UNITS[stage] * (total['p'] + total['n']) / 2 / corner.vref:.4f}")
     (corner.folder / "weights.txt").write_text("# stage bit weight_lsb\n" + "".join(rows))
     print(f"cpu_s = {bench.cpu_seconds(logs['array_weights']):.1f}")
+    # the run's periods in frames, a part frame counting whole
+    periods = FIRST[2] + 2 * len(ORDER) + 1
+    print(f"frames = {-(-periods // bench.PHASES)}")
 
 
 if __name__ == "__main__":

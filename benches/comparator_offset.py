@@ -101,6 +101,37 @@ def threshold(found, inputs):
     return (inputs[first_high] + inputs[last_low]) / 2
 
 
+def hysteresis_offset(found, inputs):
+    """Offset and hysteresis from a ramp up followed by the same ramp down: the
+    mean of the two thresholds, and their difference."""
+    if len(found) != len(inputs) or len(found) % 2:
+        raise RecordError(f"{len(found)} decisions and {len(inputs)} inputs are not a ramp up and down")
+    half = len(found) // 2
+    rising = threshold(found[:half], inputs[:half])
+    falling = threshold(found[half:][::-1], inputs[half:][::-1])
+    return (rising + falling) / 2, abs(rising - falling)
+
+
+def slowest_decision(table, corner, found):
+    """The longest delay from a falling clock edge to outp crossing mid-supply,
+    over every decision but the first."""
+    if len(found) < 2:
+        raise RecordError(f"{len(found)} decisions hold no timed one")
+    time = table["time"]
+    falls = crossings(time, table["v(clk)"], corner.vdd / 2, rising=False)
+    if not len(falls):
+        raise RecordError("the clock never falls")
+    delays = []
+    for number in range(1, len(found)):
+        start = falls[np.argmin(abs(falls - decision_time(number)))]
+        moved = crossings(time, table["v(outp)"], corner.vdd / 2, rising=bool(found[number]))
+        moved = moved[(moved > start) & (moved < start + bench.PERIOD)]
+        if not len(moved):
+            raise RecordError(f"outp did not move in decision {number}")
+        delays.append(moved[0] - start)
+    return max(delays)
+
+
 def ramp(centre, span, count):
     return list(centre + np.linspace(-span, span, count))
 
@@ -117,9 +148,7 @@ def main():
     up = ramp(coarse, *FINE)
     bench.run({"fine": deck(corner, "fine", up + up[::-1])}, folder, workers=1)
     found, inputs = decisions(codes.read_table(folder / "fine.txt"), corner, 2 * FINE[1])
-    rising = threshold(found[:FINE[1]], inputs[:FINE[1]])
-    falling = threshold(found[FINE[1]:][::-1], inputs[FINE[1]:][::-1])
-    offset = (rising + falling) / 2
+    offset, hysteresis = hysteresis_offset(found, inputs)
 
     # 1 mV either side of the offset, alternating so that every decision moves the outputs
     levels = [offset + (1e-3 if number % 2 else -1e-3) for number in range(DECISIONS)]
@@ -131,21 +160,12 @@ def main():
     found, _ = decisions(table, corner, DECISIONS)
     if not all(found[1::2]) or any(found[0::2]):
         raise RecordError("a decision 1 mV beyond the offset went the wrong way")
-    time = table["time"]
-    falls = crossings(time, table["v(clk)"], corner.vdd / 2, rising=False)
-    delays = []
-    for number in range(1, DECISIONS):
-        start = falls[np.argmin(abs(falls - decision_time(number)))]
-        moved = crossings(time, table["v(outp)"], corner.vdd / 2, rising=bool(found[number]))
-        moved = moved[(moved > start) & (moved < start + bench.PERIOD)]
-        if not len(moved):
-            raise RecordError(f"outp did not move in decision {number}")
-        delays.append(moved[0] - start)
+    decision = slowest_decision(table, corner, found)
 
     print(f"offset_signed_mv = {offset * 1e3:.3f}")
     print(f"offset_mv = {abs(offset) * 1e3:.3f}")
-    print(f"hysteresis_mv = {abs(rising - falling) * 1e3:.3f}")
-    print(f"decision_ns = {max(delays) * 1e9:.3f}")
+    print(f"hysteresis_mv = {hysteresis * 1e3:.3f}")
+    print(f"decision_ns = {decision * 1e9:.3f}")
     print(f"energy_fj = {energy * 1e15:.1f}")
 
 

@@ -11,9 +11,12 @@ import math
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from barley import bench  # noqa: E402
+from barley import bench, codes  # noqa: E402
+from barley.spectrum import RecordError  # noqa: E402
 
 WINDOW = 12.5e-9
 # Output capacitance a side (integration MIM, stage-2 array, junctions and
@@ -21,9 +24,12 @@ WINDOW = 12.5e-9
 OUTPUT_FARAD = 0.916e-12
 VOLTAGE_GAIN = 3.50
 GM_TARGET = VOLTAGE_GAIN * OUTPUT_FARAD / WINDOW
+BOLTZMANN = 1.380649e-23
+# white-noise reading
+WHITE_HZ = 100e6
 
 
-def deck(corner, tail):
+def deck(corner, name, tail):
     return f"""residue amplifier noise, tail {tail * 1e6:.2f} uA
 .include "{corner.header}"
 .include "{corner.netlist}"
@@ -60,30 +66,58 @@ let gm_s = abs(v(sense))
 print gm_s
 noise v(sense) vsig dec 20 1k 20G
 setplot noise1
-let x = pi*frequency*{WINDOW}
-let weighted = inoise_spectrum^2*(sin(x)/x)^2
-let total = integ(weighted)
-let window_v = sqrt(total[length(total) - 1])
-let white_v2 = inoise_spectrum[100]^2
-let white_hz = frequency[100]
-print window_v white_v2 white_hz
+set wr_singlescale
+set wr_vecnames
+wrdata {name}.txt inoise_spectrum
 .endc
 .end
 """
 
 
+def window_noise(frequency, density, window=WINDOW):
+    """Input noise in V rms over the integration window: the density (V/rtHz)
+    squared, weighted by sinc^2(pi f t) and integrated by trapezoids."""
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if frequency.ndim != 1 or frequency.shape != density.shape or frequency.size < 2:
+        raise RecordError(f"{frequency.size} frequencies against {density.size} noise densities")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(density))):
+        raise RecordError("the noise spectrum holds a value that is not a number")
+    if np.any(np.diff(frequency) <= 0):
+        raise RecordError("the noise spectrum's frequencies do not rise")
+    weighted = density ** 2 * np.sinc(frequency * window) ** 2
+    return float(np.sqrt(np.trapezoid(weighted, frequency)))
+
+
+def figures(frequency, density, gm, kelvin, window=WINDOW, farad=OUTPUT_FARAD):
+    """Input-referred figures in volts rms (gamma bare): the window's noise, the
+    precharge kT/C of both outputs referred through the voltage gain gm t / C,
+    their sum, the white density over the window, and its gamma."""
+    if not gm > 0 or not math.isfinite(gm):
+        raise RecordError(f"the pair's gm reads {gm:.4g} S")
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    found = {"window": window_noise(frequency, density, window)}
+    found["ktc"] = (2 * BOLTZMANN * kelvin / farad) ** 0.5 / (gm * window / farad)
+    found["input"] = (found["window"] ** 2 + found["ktc"] ** 2) ** 0.5
+
+    white_v2 = density[np.argmin(abs(frequency - WHITE_HZ))] ** 2
+    found["white"] = (white_v2 / (2 * window)) ** 0.5
+    found["gamma"] = white_v2 * gm / (8 * BOLTZMANN * kelvin)
+    found["textbook"] = (4 * BOLTZMANN * kelvin * (2 / 3) / (gm * window)) ** 0.5
+    return found
+
+
 def main():
     corner = bench.corner_from_environment()
-    kelvin = corner.temp + 273.15
-    boltzmann = 1.380649e-23
 
     # tail current for the target gm: a secant search on log(gm) against log(I)
     tails, gms = [], []
     tail = 54e-6
     for attempt in range(4):
         name = f"noise{attempt}"
-        log = bench.run({name: deck(corner, tail)}, corner.folder)[name]
-        values = bench.measures(log, ["gm_s", "window_v", "white_v2", "white_hz"])
+        log = bench.run({name: deck(corner, name, tail)}, corner.folder)[name]
+        values = bench.measures(log, ["gm_s"])
         tails.append(tail)
         gms.append(values["gm_s"])
         if abs(values["gm_s"] / GM_TARGET - 1) < 0.005:
@@ -95,20 +129,16 @@ def main():
             tail *= (GM_TARGET / gms[-1]) ** (1 / slope)
 
     gm = values["gm_s"]
-    window = values["window_v"]
-    ktc = (2 * boltzmann * kelvin / OUTPUT_FARAD) ** 0.5 / (gm * WINDOW / OUTPUT_FARAD)
-    total = (window ** 2 + ktc ** 2) ** 0.5
-    white = (values["white_v2"] / (2 * WINDOW)) ** 0.5
-    gamma = values["white_v2"] * gm / (8 * boltzmann * kelvin)
-    textbook = (4 * boltzmann * kelvin * (2 / 3) / (gm * WINDOW)) ** 0.5
+    spectrum = codes.read_table(corner.folder / f"{name}.txt")
+    if not {"frequency", "inoise_spectrum"} <= set(spectrum):
+        raise RecordError(f"{name}.txt holds {', '.join(spectrum)}, not frequency and inoise_spectrum")
+    found = figures(spectrum["frequency"], spectrum["inoise_spectrum"], gm, corner.temp + 273.15)
     print(f"tail_ua = {tails[-1] * 1e6:.2f}")
     print(f"gm_us = {gm * 1e6:.2f}")
-    print(f"window_uv = {window * 1e6:.2f}")
-    print(f"ktc_uv = {ktc * 1e6:.2f}")
-    print(f"white_uv = {white * 1e6:.2f}")
-    print(f"textbook_uv = {textbook * 1e6:.2f}")
-    print(f"gamma = {gamma:.3f}")
-    print(f"input_uv = {total * 1e6:.2f}")
+    for figure in ("window", "ktc", "white", "textbook"):
+        print(f"{figure}_uv = {found[figure] * 1e6:.2f}")
+    print(f"gamma = {found['gamma']:.3f}")
+    print(f"input_uv = {found['input'] * 1e6:.2f}")
 
 
 if __name__ == "__main__":

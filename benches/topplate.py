@@ -81,6 +81,8 @@ def main():
     print(f"topplate_max_v = {max(values['top_p'], values['top_n']):.4f}")
     print(f"track_error_lsb = {max(abs(value) for name, value in values.items() if name.startswith('track')) / bench.LSB:.4f}")
     print(f"cpu_s = {bench.cpu_seconds(logs['topplate']):.1f}")
+    # the frames and the period after them, a part frame counting whole
+    print(f"frames = {len(SIGNS) + 1}")
 
 
 if __name__ == "__main__":
