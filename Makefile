@@ -6,7 +6,7 @@ LAYOUT_CELLS := residue_amp current_dac
 # a python with the klayout module
 PYTHON_EXE ?= python3
 
-.PHONY: all cosim layout layout-png test pytest signoff sine accuracy crossings curves clean
+.PHONY: all cosim layout layout-png test pytest signoff sine accuracy crossings gain-curve curves clean
 
 all: cosim
 
@@ -83,9 +83,18 @@ crossings: cosim layout
 	done
 	python3 -m barley.crossings build/crossings > doc/crossings.rst
 
-# the datasheet's curves from the last whole sign-off run
+# The gain at all 64 codes at the three corners, outside CI: the result is
+# recorded in doc/gain_curve.txt and drawn into doc/img/gain_vs_code.png.
+GAIN_CURVE := build/gain_curve
+gain-curve: cosim layout
+	rm -rf $(GAIN_CURVE)
+	signoff sim signoff/barley.toml gain_curve --corner tt,ss_cold,ff_hot --out $(GAIN_CURVE) > build/gain_curve.log 2>&1 || (cat build/gain_curve.log; exit 1)
+	python3 -m barley.curves record $(GAIN_CURVE)/spec/gain_curve doc/gain_curve.txt
+	$(MAKE) curves
+
+# the datasheet's curves from their recorded results
 curves:
-	python3 -m barley.curves build/signoff/barley/spec "signoff run signoff/barley.toml" doc/img
+	python3 -m barley.curves draw doc/gain_curve.txt doc/img
 
 clean:
 	rm -rf build

@@ -29,7 +29,22 @@ WARMUP = 8
 MOVES = [(8, "up1_5"), (9, "dn1_4"), (10, "dn1_3"), (11, "dn1_2"), (12, "dn1_1"), (13, "dn1_0")]
 
 
+# Each deck states its frames, warm-up and last frame included, so that a bench
+# can report the residue-path frames it simulated.
+FRAMES_MARK = "* residue-path frames:"
+
 edge = bench.edge
+
+
+def frame_count(decks):
+    """Residue-path frames in these deck texts, from the line that each states them on."""
+    total = 0
+    for text in decks:
+        lines = [line for line in text.splitlines() if line.startswith(FRAMES_MARK)]
+        if len(lines) != 1:
+            raise RecordError("a residue-path deck does not state its frames once")
+        total += int(lines[0][len(FRAMES_MARK):])
+    return total
 
 
 def deck(corner, codes, levels, title="residue path", timestep=bench.TSTEP, options="", residues=None,
@@ -40,7 +55,8 @@ def deck(corner, codes, levels, title="residue path", timestep=bench.TSTEP, opti
     frames = len(codes) + warmup
     last = bench.PHASES * frames
     at = lambda number: edge(number, corner)
-    text = [bench.deck_head(corner, title, klu=True), bench.supplies(corner), bench.clock(corner, START)]
+    text = [bench.deck_head(corner, title, klu=True), f"{FRAMES_MARK} {frames + 1}",
+            bench.supplies(corner), bench.clock(corner, START)]
 
     # input of each frame, changed at its phase 0 while the segments are open
     residues = list(residues) if residues is not None else [GAIN_RESIDUE] * len(codes)
@@ -167,17 +183,26 @@ def two_sign_gains(log, count):
     return slope_gains(stage2_results(log, 2 * count)), figures
 
 
-def measured_gains(corner, folder, levels, codes, name, title, both_signs=False):
+def measured_gains(corner, folder, levels, codes, name, title, both_signs=False, warmup=WARMUP):
     """G at each code from one run, with the run's settling and hold figures.
 
     With both_signs G is the slope between -16 and +16 LSB, so an offset of the
     amplifier (under mismatch) does not read as a gain error.
     """
     if not both_signs:
-        log = bench.run({name: deck(corner, codes, levels, title=title)}, folder)[name]
+        log = bench.run({name: deck(corner, codes, levels, title=title, warmup=warmup)}, folder)[name]
         return gains(log, len(codes))
-    log = bench.run({name: two_sign_deck(corner, codes, levels, title)}, folder)[name]
+    log = bench.run({name: two_sign_deck(corner, codes, levels, title, warmup=warmup)}, folder)[name]
     return two_sign_gains(log, len(codes))
+
+
+def probe_run(corner, folder, levels, label):
+    """The probe codes at both residue signs. Returns the predicted code, the
+    gains by code, the run's figures and its deck."""
+    text = two_sign_deck(corner, PROBE, levels, f"{label}: residue path at codes 8, 32, 56, both signs")
+    log = bench.run({f"{label}_probe": text}, folder)[f"{label}_probe"]
+    measured, figures = two_sign_gains(log, len(PROBE))
+    return code_from_probe(PROBE, measured), dict(zip(PROBE, measured)), figures, text
 
 
 def slope_gains(results):
@@ -188,28 +213,57 @@ def slope_gains(results):
     return (results[1::2] - results[0::2]) * 8 / (-2 * GAIN_RESIDUE)
 
 
-def predicted_code(corner, folder, levels, label="trim", both_signs=False):
-    """The code nearest G = 8 from one run at codes 8, 32 and 56 and a parabola
-    through them. Returns (code, gains by code)."""
-    probe = [8, 32, 56]
-    measured, _ = measured_gains(corner, folder, levels, probe, f"{label}_probe",
-                                 f"{label}: residue path at codes 8, 32, 56", both_signs)
+PROBE = [8, 32, 56]
+
+
+def code_from_probe(probe, measured):
+    """The code whose gain on a parabola through the probe codes' gains is nearest 8."""
+    measured = np.asarray(measured, dtype=float)
+    if len(probe) != 3 or measured.shape != (3,) or not np.all(np.isfinite(measured)):
+        raise RecordError(f"a prediction needs three gains, not {measured}")
     if not measured[0] < measured[1] < measured[2]:
         raise RecordError("the gain does not rise with the code: " + ", ".join(f"{g:.3f} at {c}" for c, g in zip(probe, measured)))
     curve = np.polyval(np.polyfit(probe, measured, 2), np.arange(64))
-    return int(np.argmin(np.abs(curve - 8))), dict(zip(probe, measured))
+    return int(np.argmin(np.abs(curve - 8)))
+
+
+def predicted_code(corner, folder, levels, label="trim", both_signs=False):
+    """The code nearest G = 8 from one run at codes 8, 32 and 56 and a parabola
+    through them. Returns (code, gains by code)."""
+    measured, _ = measured_gains(corner, folder, levels, PROBE, f"{label}_probe",
+                                 f"{label}: residue path at codes 8, 32, 56", both_signs)
+    return code_from_probe(PROBE, measured), dict(zip(PROBE, measured))
+
+
+def transfer_figures(residues, found, linear=16):
+    """The straight line of D2s against the residue through the residues within
+    +-linear LSB: the gain it gives, its offset referred to the residue in LSB,
+    and the largest departure from it in % of D2s over the nonzero residues."""
+    residues = np.asarray(residues, dtype=float)
+    found = np.asarray(found, dtype=float)
+    inner = np.abs(residues) <= linear
+    if residues.shape != found.shape or inner.sum() < 2 or not np.all(np.isfinite(found)):
+        raise RecordError(f"{found.size} results against {residues.size} residues, {inner.sum()} of them inside +-{linear}")
+    slope, intercept = np.polyfit(residues[inner], found[inner], 1)
+    if slope <= 0:
+        raise RecordError(f"D2s falls with the residue (slope {slope:.4g})")
+    deviation = found - (slope * residues + intercept)
+    outer = residues != 0
+    return {"transfer_gain": 8 * slope, "offset_lsb": abs(intercept / slope),
+            "compression_pct": 100 * float(np.max(np.abs(deviation[outer] / found[outer])))}
 
 
 def trim_search(corner, folder, levels, label="trim"):
     """The code nearest G = 8: the predicted code and its neighbours, measured
     at both residue signs. Returns (code, gains by code, the second run's
-    settling and hold figures)."""
-    guess, found = predicted_code(corner, folder, levels, label, both_signs=True)
+    settling and hold figures, the frames run)."""
+    guess, found, _, probe = probe_run(corner, folder, levels, label)
     near = [code for code in (guess - 1, guess, guess + 1) if 0 <= code <= 63]
-    measured, figures = measured_gains(corner, folder, levels, near, f"{label}_near",
-                                       f"{label}: residue path near code {guess}", both_signs=True)
+    text = two_sign_deck(corner, near, levels, f"{label}: residue path near code {guess}, both signs")
+    log = bench.run({f"{label}_near": text}, folder)[f"{label}_near"]
+    measured, figures = two_sign_gains(log, len(near))
     found.update(zip(near, measured))
-    return best_code(found)[0], found, figures
+    return best_code(found)[0], found, figures, frame_count([probe, text])
 
 
 def stage2_results(log, count):

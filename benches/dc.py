@@ -9,14 +9,14 @@ from barley import bench, reference, codes, converter, residue  # noqa: E402
 
 # -0.75 V to +0.75 V, with 511 and 512 beside the major transition
 CENTRES = [32, 192, 352, 511, 512, 672, 832, 992]
-RUNS = 2
+RUNS = 1
 
 
 def main():
     corner = bench.corner_from_environment()
     folder = corner.folder
     loop = reference.settle(corner, folder)
-    code, _ = residue.predicted_code(corner, folder, loop, both_signs=True)
+    code, _, _, probe = residue.probe_run(corner, folder, loop, "trim")
 
     per_run = len(CENTRES) // RUNS
     conversions = converter.FILL + per_run
@@ -37,6 +37,8 @@ def main():
     print(f"trim_code = {code}")
     print(f"conversion_s = {max(bench.cpu_seconds(log) for log in logs.values()) / conversions:.1f}")
     print(f"max_error_lsb = {codes.worst_error(measured, CENTRES):.3f}")
+    print(f"conversions = {RUNS * conversions}")
+    print(f"frames = {residue.frame_count([probe])}")
 
 
 if __name__ == "__main__":

@@ -18,7 +18,7 @@ def main():
     corner = bench.corner_from_environment()
     folder = corner.folder
     loop = reference.settle(corner, folder)
-    code, _ = residue.predicted_code(corner, folder, loop, both_signs=True)
+    code, _, _, probe = residue.probe_run(corner, folder, loop, "trim")
 
     conversions = converter.FILL + len(SEQUENCE)
     levels = [converter.centre_level(MID)] * converter.FILL + SEQUENCE
@@ -32,6 +32,8 @@ def main():
     print(f"trim_code = {code}")
     print(f"clip_error_codes = {codes.worst_error(found[0::2], EXPECTED[0::2]):.0f}")
     print(f"recovery_error_lsb = {codes.worst_error(found[1::2], EXPECTED[1::2]):.3f}")
+    print(f"conversions = {conversions}")
+    print(f"frames = {residue.frame_count([probe])}")
 
 
 if __name__ == "__main__":

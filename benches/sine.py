@@ -15,7 +15,7 @@ def main():
     corner = bench.corner_from_environment()
     folder = corner.folder
     loop = reference.settle(corner, folder)
-    code, _ = residue.predicted_code(corner, folder, loop, both_signs=True)
+    code, _, _, probe = residue.probe_run(corner, folder, loop, "trim")
 
     # four runs of 8 samples, each with its own fill
     per_run = POINTS // RUNS
@@ -39,6 +39,8 @@ def main():
     print(f"sfdr_db = {spectrum.sfdr_db(record, CYCLES):.3f}")
     print(f"analog_power_uw = {sum(power) / len(power) * 1e6:.2f}")
     print(f"conversion_s = {seconds / conversions:.1f}")
+    print(f"conversions = {RUNS * conversions}")
+    print(f"frames = {residue.frame_count([probe])}")
     (folder / "codes.txt").write_text("\n".join(str(value) for value in record) + "\n")
 
 

@@ -402,3 +402,28 @@ went into eight warm-up frames for the trim search and the converter benches'
 prediction, which the half-current loop needs (see the loop's power note).
 Each converter bench still finds its own trim code first, in a residue-path
 run of 15 frames before its conversions.
+
+On the next machine the same CI took about twice as long, and a frame of the
+residue path cost about 20 s of one core with every core busy (trim bench at
+tt, five samples: 60 core-minutes). The gain bench's 64-code sweep was the
+largest single part, so the residue_gain row is now judged on the trim search's
+codes and the sweep is a make target (``make gain-curve``). What else was
+tried on the way down, each on a design run at tt:
+
+4. Starting the trim search's second run from the loop levels that its first
+   run ended on, with two warm-up frames instead of eight. The first code read
+   1.2 % low and the third 0.3 % low against eight frames from the reference
+   run, so the end levels are no better a start than the reference run's. A
+   30-frame run at code 32 from the reference levels showed why: the four
+   levels that the runs start from are within 0.7 mV of the core's own, but
+   the bias line dips 6 mV after the first window and recovers with a time
+   constant of about three frames, and the gain follows it (2.8 % low in the
+   first frame, 0.12 % after eight). The state that settles lies in nodes of
+   the DAC that no run sets. Not kept.
+5. ``.save`` of the four measured nodes, and ``bypass=1``: the same CPU time
+   within 3 %, because BSIM4 evaluation of the core's 531 transistors is 77 %
+   of it (ngspice's own counters on one frame). Not kept.
+6. The reference run with a 0.2 us ramp and 2 us in all instead of 1 us and
+   4 us: the loop levels agree within 0.05 mV at tt and ss_cold and the bias
+   within 1.5 mV, for 17 % less CPU a reference run (64 against 53 s). About 5
+   core-minutes over the whole CI, so not taken for now.
