@@ -74,7 +74,7 @@ accuracy: cosim layout
 # misses a row at a crossing still leaves its figures, so signoff's exit code
 # is not used here; a run that printed nothing shows as such in the table.
 CROSSINGS := ff_hot_low,ss_hot_low,ff_cold_high,sf_cold,sf_hot,fs_cold,fs_hot,ss_cold_rclow,ff_hot_rchigh
-CROSSING_BENCHES := trim reference_stability amp_noise comparator_offset topplate
+CROSSING_BENCHES := trim reference_stability startup amp_noise comparator_offset topplate
 crossings: cosim layout
 	mkdir -p build/crossings
 	for bench in $(CROSSING_BENCHES); do \

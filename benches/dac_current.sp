@@ -1,4 +1,4 @@
-current_dac tail current at code 32 into the residue amplifier, against 15 f C_sc V(sc_node)
+current_dac tail current at code 32 into the residue amplifier, against 29 f C_sc V(sc_node)
 .include ../cells/current_dac.sp
 .include ../cells/residue_amp.sp
 
@@ -65,6 +65,11 @@ end
 * The loop's branch current is the switched capacitor's, f C_sc times the mean of sc_node over
 * whole periods. That mean gave the branch current within 1% at tt (schematic). The swing of
 * sc_top read 3% high there, because charge injection pulls it below ground after each phase 2.
+* On the extracted DAC the tail reads about 50% over this design value, in two factors (tt, with
+* meters added inside the extracted loop). The branch carries 1.32 f C_sc V(sc_node), because sc_top
+* has 11.5 fF of extracted wiring and about 4 fF of switch junctions and injection beside the 47.6 fF
+* of MIM. The sinks carry 33 rather than 29 times the branch, because bias sits 22 mV above its mean
+* in the window and the diode units copy only the mean.
 meas tran loop_volts avg v(xdac.sc_node) from=3.001u to=4.001u
 
 let current_ua = abs(mean(charges))/12.5e-9*1e6
