@@ -70,10 +70,33 @@ def worst_error(measured, expected):
     return float(np.max(np.abs(measured - expected)))
 
 
-def mean_shift(quiet, disturbed):
-    """|mean(disturbed) - mean(quiet)|."""
-    quiet = np.asarray(quiet, dtype=float)
-    disturbed = np.asarray(disturbed, dtype=float)
-    if quiet.size == 0 or disturbed.size == 0:
-        raise RecordError("a shift needs codes in both records")
-    return float(abs(disturbed.mean() - quiet.mean()))
+def fractional_codes(codes, residues, steps):
+    """Codes read to a fraction of an LSB, whole numbers at code centres.
+
+    residues is the stage-2 top-plate differential left after the last move and
+    steps the move of the 32-unit capacitor (dV32), so one LSB is steps / 32.
+    Stage 2 sets a bit, and raises top2p, when it finds top2p below top2n, so a
+    negative residue means an input above the point the moves reached. That
+    point is half an LSB above the code with bit 0 cleared, because bit 0 is the
+    last comparison and makes no move.
+    """
+    codes = np.asarray(codes)
+    residues = np.asarray(residues, dtype=float)
+    steps = np.asarray(steps, dtype=float)
+    if codes.size == 0 or not codes.shape == residues.shape == steps.shape:
+        raise RecordError(f"{codes.size} codes, {residues.size} residues and {steps.size} steps")
+    if not np.issubdtype(codes.dtype, np.integer):
+        raise RecordError("a code is not a whole number")
+    if np.any((codes <= 0) | (codes >= 2 ** BITS - 1)):
+        raise RecordError("a clipped code has no fraction")
+    if not np.all(np.isfinite(residues)) or not np.all(np.isfinite(steps)) or np.any(steps <= 0):
+        raise RecordError("a residue or step is not a number, or a step is not positive")
+    return codes - (codes & 1) + 0.5 - 32 * residues / steps
+
+
+def worst_shift(shifts):
+    """The shift of largest magnitude, as a magnitude."""
+    shifts = np.asarray(shifts, dtype=float)
+    if shifts.size == 0 or not np.all(np.isfinite(shifts)):
+        raise RecordError("the shifts are missing or not numbers")
+    return float(np.max(np.abs(shifts)))

@@ -9,6 +9,8 @@ START = 1e-9
 RESET = 5e-9
 FILL = 2
 COMMON = 0.9
+# stage-2 top plates, saved by decks that read codes to a fraction of an LSB
+TOP2 = ("xadc.xanalog.top2p", "xadc.xanalog.top2n")
 
 
 def edge(conversion, phase):
@@ -58,7 +60,7 @@ def level_inputs(levels):
     return bench.pwl_source("inp", "vinp", points_p) + bench.pwl_source("inn", "vinn", points_n)
 
 
-def deck(corner, conversions, inputs, code, levels, name, title, supply_points=None):
+def deck(corner, conversions, inputs, code, levels, name, title, supply_points=None, probes=()):
     text = [bench.deck_head(corner, title, klu=True), bench.supplies(corner, supply_points), bench.clock(corner, START), inputs]
     text.append(bench.pwl_source("rst_n", "rst_n", [(0, 0), (RESET, 0), (RESET + 100e-12, corner.vdd)]))
     text.append(bench.level_source("cal_en", "cal_en", 0))
@@ -71,7 +73,8 @@ def deck(corner, conversions, inputs, code, levels, name, title, supply_points=N
     text.append("* next stage on the outputs")
     text += [f"cload{name} {name} 0 5f" for name in ["valid", *outputs.split(), *cal.split()]]
     stop = stop_time(conversions)
-    saved = " ".join(["v(valid)", *(f"v(code{bit})" for bit in range(10)), "i(vsupply)", "i(vreference)"])
+    saved = " ".join(["v(valid)", *(f"v(code{bit})" for bit in range(10)), "i(vsupply)", "i(vreference)",
+                      *(f"v({node})" for node in probes)])
     text += [f".tran {bench.TSTEP} {stop:.5e}", ".control", "set wr_singlescale", "set wr_vecnames", "run",
              f"wrdata {name}.txt {saved}", ".endc", ".end", ""]
     return "\n".join(text)
@@ -86,6 +89,28 @@ def record_codes(folder, name, corner, conversions):
     if len(wanted) != conversions - FILL:
         raise RecordError(f"{name}: {len(found)} codes strobed, {conversions + 1} expected")
     return table, wanted
+
+
+def record_fractions(folder, name, corner, conversions):
+    """Codes and fractional codes of samples FILL .. conversions - 1, from a run
+    whose deck saved TOP2.
+
+    Stage 2 resolves conversion m's sample during conversion m + 1. Its
+    differential is read 50 ps before the comparisons at 0.5 and 1.5, which
+    bracket the 32-unit capacitor's move, and before the last one at 6.5, where
+    only the residue of the last move is left.
+    """
+    table, found = record_codes(folder, name, corner, conversions)
+    time = codes._column(table, "time")
+    top_p, top_n = (codes._column(table, node) for node in TOP2)
+    following = np.arange(FILL, conversions) + 1
+
+    def differential(phase):
+        moment = edge(following, phase) - 50e-12
+        return np.interp(moment, time, top_p) - np.interp(moment, time, top_n)
+
+    moved = np.abs(differential(1.5) - differential(0.5))
+    return found, codes.fractional_codes(found, differential(6.5), moved)
 
 
 def analog_power(table, corner, first, last):

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from barley.codes import RecordError, mean_shift, read_table, strobed_codes, worst_error
+from barley.codes import RecordError, read_table, strobed_codes, worst_error
 
 VDD = 1.8
 
@@ -68,13 +68,3 @@ def test_worst_error_takes_the_largest_magnitude_in_either_order(measured):
 def test_worst_error_needs_paired_levels():
     with pytest.raises(RecordError):
         worst_error([1.0, 2.0], [1.0])
-
-
-@pytest.mark.parametrize("first, second", [([10, 10], [12, 13]), ([12, 13], [10, 10])])
-def test_mean_shift_is_a_magnitude(first, second):
-    assert mean_shift(first, second) == 2.5
-
-
-def test_mean_shift_needs_both_records():
-    with pytest.raises(RecordError):
-        mean_shift([], [1])
