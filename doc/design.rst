@@ -252,9 +252,14 @@ as the slope between residues of -16 and +16 LSB, and a parabola through them. O
 within 0.05% at every code.
 The trim bench then measures the predicted code and its neighbours.
 
-The gain bench integrates every one of the 64 codes at -16 and at +16 LSB, in
-two runs of 32 codes, and takes G from the slope, so the path's offset
-does not read as gain.
+The gain bench runs the same search: the probe run, then one run with the
+predicted code and its neighbours at -16 and +16 LSB followed by the rest of
+the amplifier's transfer at the predicted code (-48 to +48 LSB). Each code's G
+is the slope between its two residues, so the path's offset does not read as
+gain. residue_gain takes the best of these six codes. A best code at 0 or 63
+has a neighbour on one side only and is measured again alone. The gain at all
+64 codes comes from ``make gain-curve`` (two runs of 32 codes a corner, outside
+CI), whose result is recorded in doc/gain_curve.txt.
 
 The residue path (gain bench and the trim search) is the core without its
 sequencer, driven by bench sources at the sequencer's own timing: every
@@ -271,9 +276,11 @@ DAC off. No bench reads levels from an earlier run, so a new corner needs
 nothing typed in. The residue path then runs eight warm-up frames: with four,
 the codes of a trim search drifted by up to 0.8 % over the run under mismatch,
 and one seed trimmed 0.87 % off against 0.40 % with eight (trim bench, tt,
-extracted, design runs). The gain bench keeps four, as its two runs start at
-the ends of the code range, where codes 0 to 3 and 63 read up to 0.8 % low
-(ss_cold, design run); the best code lies between 8 and 33 at every corner.
+extracted, design runs). A 30-frame run at code 32 from the reference levels
+read the gain 2.8 % low in its first frame and within 0.12 % of its settled
+value after eight (design run, tt). The bias line dips 6 mV after the first
+window and recovers with a time constant of about three frames, so the state
+that settles lies in DAC nodes that the four starting levels do not set.
 
 The converter, residue-path, top-plate and array-weight decks solve with
 KLU, which gave the same figures to six or seven digits as ngspice's default
