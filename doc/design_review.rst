@@ -280,3 +280,86 @@ of commit ceb1bf6.
        22 um loop capacitor (6.5 to 7.6 mV before en_b was routed away
        from loop_p)
      - own row reference_ripple in signoff/crossings.toml
+
+Review of the drawn core
+------------------------
+
+The core as drawn and extracted was reviewed once more, with its benches,
+tests and CI time. Findings 23, 24, 26, 27 and 28 concern the benches and CI,
+and their repairs change no circuit. Findings 21, 22, 25, 29 and 30 need
+circuit or logic changes and are listed in signoff/pending until they are
+made.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 10 40 30 30
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Covered by
+   * - 23
+     - serious
+     - The reference rows read about zero for a loop that never starts, and
+       bias_startup read 0 ns when its design current was not a number.
+     - The window current into the amplifier is judged against the switched
+       capacitor's design value 29 f C_sc V(sc_node), with C_sc the MIM
+       halves at the corner plus the extracted wiring on sc_top and V(sc_node)
+       no lower than (kT/q) ln 16: own row reference_window_current, 0.8 to
+       1.5, at the locked corners and every crossing. The start-up bench runs
+       at every crossing (own row startup_settle). In bias_startup the steady
+       copy finds its own operating point and must lie within 0.8 to 1.5 of
+       the same design value, or the figure is the whole 3000 ns after the
+       ramp.
+     - reference_window_current, startup_settle, bias_startup. With
+       tests/faults/no_startup.patch applied to a copy (design runs,
+       extracted DAC): window_ratio 0.0008 at ff_cold_high, 0.0018 at
+       ss_cold_rclow and 0.0007 at fs_hot; bias_startup and startup_settle
+       read 3000 ns with the steady copy at 2e-5 of its design value (tt,
+       ff_cold_high)
+   * - 24
+     - moderate
+     - The gain bench's four warm-up frames read the ends of the code range
+       up to 0.8% low, and residue_gain took its best over all 64 codes.
+     - The row is judged on the trim search: codes 8, 32 and 56, then the
+       predicted code and its neighbours, each at both residue signs after
+       eight warm-up frames. A best code at 0 or 63 is measured again
+       alone. The 64-code sweep is ``make gain-curve``, whose result is
+       recorded in doc/gain_curve.txt.
+     - residue_gain, residue_gain_mid_code; make gain-curve
+   * - 26
+     - serious
+     - The 2.5 MHz ripple is exactly four conversions, so every edge fell
+       at the end of the integration, and whole codes hid shifts up to
+       2.4 LSB.
+     - Three records of 16 conversions with the ripple's 1 ns edges centred
+       on the sampling instant (6.5), the stage-1 MSB decision (7.5) and the
+       integration (15.0), against a quiet record. Each conversion is read as
+       a fractional code from the stage-2 differential after its last
+       decision, and the whole codes are judged too, as the fractional
+       reading cannot see a stage-2 decision that the ripple turned over.
+       code_shift_lsb is the largest of the six shifts.
+     - supply_rejection at tt and ss_cold. A design run at tt read inputs
+       0.3, -0.4 and 0.7 LSB from a code centre as 0.305 to 0.307, -0.397 and
+       0.713 LSB
+   * - 27
+     - moderate
+     - Halving the noise bench's kT/C term, or returning one input of the
+       comparator's offset search, left every test passing.
+     - Known-answer tests for every measurement that CI runs, worst picks in
+       both orders, and failed or garbled logs that must raise. measures()
+       now fails on a nan or inf reading, and a NaN step fails the array
+       weights.
+     - pytest; each test tried against its slip (doc/tests.rst)
+   * - 28
+     - serious
+     - CI took about an hour on 8 cores and would not end within two hours
+       on 2.
+     - residue_gain on the trim search, the sweep a make target, and the
+       frames and conversions of every bench printed and totalled in CI
+       against budgets of 500 frames and 150 conversions. The conversions
+       cannot meet theirs: the locked rows need 32 (sine) and 24 (dc), the
+       overrange rows 8, and three psrr records of 16 at two corners 96,
+       which is 160 before any run's fill.
+     - the budget lines at the end of CI; CI time in the README
