@@ -50,7 +50,7 @@ def main():
         supply = ripple(corner, first, converter.stop_time(lengths[name]))
         decks[name] = converter.deck(corner, lengths[name], inputs, code, loop, name,
                                      f"psrr: ripple edges centred on phase {phase} ({name})", supply, probes=converter.TOP2)
-    logs = bench.run(decks, folder, workers=3)
+    logs = bench.run(decks, folder)
 
     read = {name: converter.record_fractions(folder, name, corner, count) for name, count in lengths.items()}
     quiet_codes, quiet = read["quiet"]
