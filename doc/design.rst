@@ -298,6 +298,30 @@ for 22% of its CPU time, and a 100 ps step gave the same agreement for 28%.
 millivolt peaks or microvolt steps set their own finer step (topplate,
 array_weights, comparator_offset).
 
+The reference rows read the loop from a supply ramp into the amplifier. A
+loop that never starts keeps loop_n flat and the window charge steady, so
+ripple and spread alone would pass it. The window current is therefore held
+against the switched capacitor's design value, 29 f C_sc V(sc_node) at code 32,
+with C_sc the MIM halves at the corner plus the 11.5 fF of extracted wiring on
+sc_top (a figure of today's layout, to be read again if that node is redrawn).
+A working loop reads 1.13 to 1.35 of it at the locked corners and crossings:
+the switches' junctions and injection add 5 to 8 %, and the bias line sits
+about 20 mV above its mean in the window, where the sinks copy it. A loop at
+half its current reads 0.7 at most, and a dead one near zero, as V(sc_node)
+is taken no lower than (kT/q) ln 16. The start-up bench holds a second copy on
+a steady supply, which must find its own operating point within the same
+bounds, or the settling reads the whole run.
+
+Supply rejection is read in three records of 16 conversions, with the
+ripple's edges centred on the sampling instant, the stage-1 MSB decision and
+the integration, against a quiet record of four. The 2.5 MHz ripple spans four
+conversions, so one record puts every edge at one phase. Each conversion is
+read to a fraction of an LSB: the code with bit 0 cleared, plus half an LSB,
+less 32 V2/dV32 of the stage-2 differential left after the last decision.
+Inputs 0.3, -0.4 and 0.7 LSB from a code centre read back within 2 % (design
+run, tt). The whole codes are judged as well, because the fraction cannot see
+a stage-2 decision that the ripple turned over.
+
 Magic extracts each unit of the current DAC's arrays as a device of its own,
 368 in all, and ngspice spent six times longer on that netlist than on the
 schematic's 67 instances. ``make layout`` therefore folds the extraction
@@ -306,7 +330,9 @@ one instance with m and mult equal to their count, shorted dummies are
 dropped, and every extracted capacitor is kept. signoff simulates the folded
 netlist through the DAC's ``extracted`` key, which must match the schematic
 and hold Magic's capacitance. One whole-converter conversion costs about
-19 s of one core at tt (sine bench, design run on this machine).
+19 s of one core at tt on the machine of the earlier steps (sine bench, design
+run), and 48 to 58 s on this step's machine with every core busy; a
+residue-path frame about 20 s there.
 
 Changes from the thesis
 -----------------------

@@ -427,3 +427,22 @@ tried on the way down, each on a design run at tt:
    4 us: the loop levels agree within 0.05 mV at tt and ss_cold and the bias
    within 1.5 mV, for 17 % less CPU a reference run (64 against 53 s). About 5
    core-minutes over the whole CI, so not taken for now.
+
+With the supply-rejection records at three phases (120 conversions) CI took
+51.2 minutes on 8 cores and about 394 core-minutes (CI run of 6518166), for
+202 conversions and 495 frames. The conversions cannot meet their budget of
+150: the locked rows and the three records of 16 at two corners need 160
+before fill. The first run of this step, with the supply-rejection bench
+running three of its four records at once, took 63 minutes.
+
+Start-up bench load
+-------------------
+
+Once the start-up bench held its steady copy against the switched
+capacitor's design value, that copy read only 0.874 of it at ff, 125 C and
+1.89 V with passives high. Each copy drove 25 kohm from its supply, so at
+76 uA the tail fell to about 0.3 V and the sinks left saturation. The load is
+now 15 kohm, which holds the tail near 0.75 V at the largest current, and the
+steady copy reads 1.02 to 1.07 of the design value at every corner and
+crossing (startup bench, design runs, extracted DAC). bias_startup moved
+from 574, 669 and 133 ns to 567, 645 and 102 ns at tt, ss_cold and ff_hot.

@@ -27,60 +27,90 @@ and the sequencer is synthesizable SystemVerilog that runs inside ngspice throug
 The residue amplifier and the current DAC are drawn, pass signoff's DRC and LVS, and are simulated as extracted
 from their layouts (capacitance only; the DAC's parallel units folded into one instance each) in every bench. The
 other analog blocks are schematics with junction areas and estimated wire loads, and the sequencer runs as RTL in
-d_cosim. There is no model yet. Each figure names its run: "CI" is the `bash .ci/run` of commit ceb1bf6 on a
+d_cosim. There is no model yet. Each figure names its run: "CI" is the `bash .ci/run` of commit 6518166 on a
 clean clone with an empty HOME, "design" a `signoff sim` of that bench made while designing, after the last
 circuit change, and `make sine` the README's first command on a fresh clone.
 
 | Row (specification) | Limit | Figure | Corner | Bench (run) | Source |
 |---|---|---|---|---|---|
-| sine_typical: SNDR, 4.69 MHz, -0.5 dBFS, 32 points | at least 56 dB | 62.02 dB (SFDR 67.4 dB, code 23) | tt | sine (CI, and `make sine`) | extracted amplifier and DAC, with the sequencer |
+| sine_typical: SNDR, 4.69 MHz, -0.5 dBFS, 32 points | at least 56 dB | 62.02 dB (SFDR 67.4 dB, code 23) | tt | sine (CI, and `make sine` on ceb1bf6) | extracted amplifier and DAC, with the sequencer |
 | dc_levels: largest error of 8 DC levels | at most 2 LSB | 0, 0, 2.0 LSB (ff_hot reads 34 for 32 and 990 for 992) | tt, ss_cold, ff_hot | dc (CI) | as above |
-| residue_gain: best \|G/8 - 1\| over 64 codes | at most 1 % | 0.069, 0.240, 0.331 % (codes 23, 31, 8) | tt, ss_cold, ff_hot | gain (CI) | extracted |
+| residue_gain: best \|G/8 - 1\| over the trim search's codes | at most 1 % | 0.079, 0.076, 0.259 % (codes 23, 31, 8) | tt, ss_cold, ff_hot | gain (CI) | extracted |
+| residue_gain_mid_code: \|G/8 - 1\| at code 32 (reported) | - | 4.46, 0.23, 13.48 % | tt, ss_cold, ff_hot | gain (CI) | extracted |
 | residue_noise: .noise estimate | at most 200 uV rms | 102.2, 87.5, 122.9 uV rms | tt, ss_cold, ff_hot | noise (CI) | extracted |
-| supply_rejection: code shift, 50 mV at 2.5 MHz on vdd | at most 1 LSB | 0, 0 LSB | tt, ss_cold | psrr (CI) | extracted amplifier and DAC |
-| bias_startup: reference within 2 % after the ramp | at most 2000 ns | 574, 669, 133 ns | tt, ss_cold, ff_hot | startup (CI) | extracted DAC |
+| supply_rejection: largest shift of the mean of 16 codes over three ripple phases | at most 1 LSB | 0.0042, 0.0185 LSB | tt, ss_cold | psrr (CI) | extracted amplifier and DAC |
+| bias_startup: reference within 2 % after the ramp | at most 2000 ns | 567, 645, 102 ns (574, 669, 133 ns with the earlier 25 kohm load) | tt, ss_cold, ff_hot | startup (CI) | extracted DAC |
 | power: supplies and vref, plus routed logic | at most 500 uW | analog 194.8 uW; synthesized sequencer 564 uW (not routed): pending | tt | sine and logic (CI) | as above; logic synthesized |
 | logic_reset: unknown outputs after reset | 0 | 0 | - | logic (CI) | RTL in Icarus |
 
-The calibration, SNDR over corners, DNL and model-agreement rows need the real-number model, and the logic rows
-need the routed logic; they and every other unmet figure are in `signoff/pending`, which CI prints.
+residue_gain is judged on the trim search: codes 8, 32 and 56, then the predicted code and its neighbours, each as
+the slope between residues of -16 and +16 LSB after eight warm-up frames (the row's locked wording still says 64
+codes). The calibration, SNDR over corners, DNL and model-agreement rows need the real-number model, and the logic
+rows need the routed logic; they and every other unmet figure are in `signoff/pending`, which CI prints.
 
 | Own row (signoff/barley.toml, crossings.toml, current_dac.toml) | Limit | Figure | Bench (run) | Source |
 |---|---|---|---|---|
-| stage1_settling, stage2_hold | 1 LSB, 0.1 LSB | 0.008, 0.321, 0.436 LSB; at most 7.1e-5 LSB (tt, ss_cold, ff_hot) | gain (CI) | extracted amplifier and DAC |
+| stage1_settling, stage2_hold | 1 LSB, 0.1 LSB | 0.002, 0.324, 0.430 LSB; at most 9.8e-5 LSB (tt, ss_cold, ff_hot) | gain (CI) | extracted amplifier and DAC |
 | gain_ss_hot_low, gain_ff_cold_high: trimmed \|G/8 - 1\| | at most 1 % | 0.035 % (code 35), 0.216 % (code 17) | trim (CI, signoff/crossings.toml) | extracted |
 | gain_trim_mismatch: trimmed gain, 5 seeds | at most 1 % | 0.042 to 0.403 % | trim (CI) | extracted |
-| dac_step: largest current step, 5 seeds | at most 1.35 % | 1.188 to 1.277 % (1.53 to 2.53 % with the 0.5/1 um units) | dac_mismatch (CI) | extracted DAC |
+| dac_step: largest current step, 5 seeds | at most 1.35 % | 1.188 to 1.277 % | dac_mismatch (CI) | extracted DAC |
 | dac_span: I(63)/I(0) | at least 1.7 | 1.78, 1.77, 1.81 | dac_mismatch (CI, signoff/current_dac.toml) | extracted DAC |
-| reference_ripple | at most 0.6 mV | 0.26, 0.25, 0.22 mV; 0.13 to 0.49 mV at the nine crossings (6.2 to 7.6 mV before en_b was rerouted) | reference_stability (CI) | extracted DAC |
+| reference_ripple | at most 0.6 mV | 0.26, 0.25, 0.22 mV; 0.13 to 0.49 mV at the nine crossings | reference_stability (CI) | extracted DAC |
 | reference_window_spread | at most 0.1 % | 0.048, 0.046, 0.050 %; 0.028 to 0.077 % at the crossings | reference_stability (CI) | extracted DAC |
+| reference_window_current: tail in the window over 29 f C_sc V(sc_node) | 0.8 to 1.5 | 1.21, 1.28, 1.17; 1.13 to 1.35 at the crossings | reference_stability (CI) | extracted DAC |
+| startup_settle: bias_startup at the nine crossings | at most 2000 ns | 255 to 846 ns | startup (CI, signoff/crossings.toml) | extracted DAC |
 | topplate_max, stage1_tracking (ff_hot) | 1.95 V, 0.25 LSB | 1.929 V, 0.007 LSB | topplate (CI) | schematic cdac1, extracted amplifier and DAC |
 | overrange_clip, overrange_recovery (ss_cold, ff_hot) | 0 codes, 2 LSB | 1023 and 0 exact; 0 and 1 LSB after them | overrange (CI) | extracted amplifier and DAC |
-| residue_linearity: departure at +-48 LSB | at most 4 % | 2.32, 2.41, 2.28 % | gain (CI) | extracted amplifier and DAC |
+| residue_linearity: departure at +-48 LSB | at most 4 % | 2.06, 2.50, 2.31 % | gain (CI) | extracted amplifier and DAC |
 | amp_offset: 5 seeds | at most 16 LSB | 1.03 to 5.85 LSB | amp_offset (CI) | extracted amplifier and DAC |
 | stage1_weights, stage2_weights: 5 seeds | at most 0.125 LSB | 0.078 and 0.011 LSB | array_weights (CI) | schematic arrays |
 | comparator_offset (5 seeds, tt), comparator_decision (ss_cold) | 16 mV, 2 ns | 11.15 mV, 0.84 ns | comparator_offset (CI) | schematic |
 
 | Design figure | Value | Run |
 |---|---|---|
-| `make sine` on a fresh clone | 62.02 dB SNDR, 67.4 dB SFDR, trim code 23, the 32 codes printed, exit 0 after 7.6 minutes while `make crossings` shared the cores | `make sine` |
-| analog power at tt (supplies and vref, 10 MS/s) | 194.8 uW, within the analog side's 200 uW share (221.5 uW with the whole-current constant-gm loop, 163.1 uW with the 0.5/1 um DAC) | sine (CI) |
-| CPU time of one whole-converter conversion | 19 s of one core at tt with KLU (28.6 s with 8 cores shared by every CI run) | `make sine`, CI |
-| crossed corners | every crossing trims within 0.34 % except ff at 125 C, 1.89 V with passives high (7.75 at code 63, 3.2 % low), and ss at -40 C, 1.71 V with passives low trims at code 2 | `make crossings`, [doc/crossings.rst](doc/crossings.rst) |
+| `make sine` on a fresh clone | 62.02 dB SNDR, 67.4 dB SFDR, trim code 23, the 32 codes printed, exit 0 after 7.6 minutes while `make crossings` shared the cores | `make sine` on ceb1bf6 |
+| analog power at tt (supplies and vref, 10 MS/s) | 194.8 uW, within the analog side's 200 uW share | sine (CI) |
+| crossed corners | every crossing trims within 0.34 % except ff at 125 C, 1.89 V with passives high (7.75 at code 63, 3.2 % low), and ss at -40 C, 1.71 V with passives low trims at code 2 | `make crossings` on ceb1bf6, [doc/crossings.rst](doc/crossings.rst) |
 | residue amplifier noise breakdown | the four pair fingers carry 98 %; the fitted gamma of 1.7 is the kit's LVT noise model | per-device .noise on the extracted amplifier, [doc/design.rst](doc/design.rst) |
+| supply rejection by ripple phase | fractional shifts with the ripple's edges at the sampling instant, the stage-1 MSB decision and the integration: 0.0036, 0.0036 and 0.0042 LSB at tt, 0.0177, 0.0185 and 0.0184 LSB at ss_cold; no whole code moved; the quiet record's four conversions spread 0.005 and 0.008 LSB | psrr (CI) |
 
-The gain against the current-DAC code at the three corners (the datasheet's first curve), from the gain bench
-(CI run of ceb1bf6, extracted amplifier and DAC, both residue signs at every code; codes 0 to 3 and 63 start the
-bench's two runs and read up to 0.8 % low, see doc/design.rst):
+The gain against the current-DAC code at the three corners (the datasheet's first curve), from `make gain-curve`
+(run on commit 8f02e1c, extracted amplifier and DAC, both residue signs at every code after eight warm-up frames,
+two runs of 32 codes a corner; recorded in doc/gain_curve.txt). Its best codes are those of the gain bench (23, 31
+and 8), at 0.07, 0.24 and 0.31 %. Its codes follow each other within a run, so they read up to 0.16 % apart from
+the gain bench's, which reaches each code from the probe codes:
 
 ![gain against code](doc/img/gain_vs_code.png)
 
-CI took 33.8 minutes on 8 cores (`bash .ci/run` of ceb1bf6, clean clone, empty HOME, nothing else running), still
-over the 30 minutes aimed at (39.6 minutes before KLU and the merged transfer). residue_amp, current_dac and
-crossings end SIGNOFF PASS, and barley ends SIGNOFF OPEN with every failure on the pending list. The four
-configurations run side by side and use about 258 core-minutes. The gain bench is the largest part (128
-integrations in two runs a corner, and the transfer at the best code), then the converter benches, each of which
-finds its own trim code first, and the mismatch samples.
+### CI time and budget
+
+CI took 51.2 minutes on 8 cores (`bash .ci/run` of 6518166 on a clean clone with an empty HOME and nothing
+else running). `make test` took 3069 s wall and 23526 s user and 144 s system CPU, so
+about 394 core-minutes. residue_amp, current_dac and crossings end SIGNOFF PASS, and barley ends SIGNOFF OPEN with
+the nine rows that were pending before. At that load a whole-converter conversion cost 41 to 46 s of one core
+(conversion_s of the sine, dc and psrr benches), and a residue-path frame about 20 s (design runs). This is far
+over the 30 minutes and the 150 core-minutes aimed at: a 2-core machine of this speed would need more than three
+hours, beyond CI's two. The earlier 33.8-minute CI ran on a machine about twice as fast. The supply-rejection
+records are the largest part (120 conversions), then the trim searches (7 runs of 30 frames: five mismatch seeds
+and two crossings) and the converter benches' own trim searches. CI prints these counts after `make test`:
+
+| Bench | Runs | Residue-path frames | Whole-converter conversions |
+|---|---|---|---|
+| amp_offset (5 seeds; amplifier, DAC and stage 2 only) | 5 | 30 | 0 |
+| array_weights (5 seeds) | 5 | 20 | 0 |
+| dc | 3 | 45 | 30 |
+| gain | 3 | 111 | 0 |
+| overrange | 2 | 30 | 12 |
+| psrr | 2 | 30 | 120 |
+| sine | 1 | 15 | 40 |
+| topplate | 1 | 4 | 0 |
+| trim (5 seeds, and 2 crossings) | 7 | 210 | 0 |
+| total | | 495 | 202 |
+
+The budget is 500 frames and 150 conversions. The frames hold it, and the conversions cannot: the locked rows
+need 32 (sine) and 24 (dc), the overrange rows 8, and the three supply-rejection records of 16 at two corners 96,
+which is 160 before each run's two fill conversions after reset. The miss is listed as `ci_budget` in
+`signoff/pending`.
 
 The drawn blocks, from `make layout-png`:
 
@@ -116,8 +146,9 @@ test command is `make test`):
 
 Other targets: `make layout` draws the two blocks into build/layout and folds the DAC's extraction,
 `make layout-png` renders them, `make crossings` runs each block's shortest bench at the crossings of the
-specification's ranges into doc/crossings.rst, `make curves` draws the gain curves from the last sign-off run, and
-`make accuracy` checks the simulator settings on the residue path.
+specification's ranges into doc/crossings.rst, `make gain-curve` measures the gain at all 64 codes at the three
+corners (about 53 core-minutes a corner) and records it in doc/gain_curve.txt, `make curves` draws the curves from
+that record, and `make accuracy` checks the simulator settings on the residue path.
 
 ## Layout of the project
 
@@ -127,8 +158,8 @@ specification's ranges into doc/crossings.rst, `make curves` draws the gain curv
 | layout/ | the klayout.db scripts that draw residue_amp and current_dac, and their renderer |
 | rtl/ | the sequencer and its d_cosim wrapper |
 | benches/ | the benches that signoff runs |
-| barley/ | measurement and bench code (FFT, code reading, deck generation, netlist folding, tables and curves) |
-| tests/ | pytest tests, the sequencer's Icarus tests, planted faults |
+| barley/ | measurement and bench code (FFT, code reading and fractional codes, deck generation, netlist folding, tables, curves and the CI budget count) |
+| tests/ | pytest tests with their cases (tests/cases), the sequencer's Icarus tests, planted faults |
 | flow/ | synthesis and power estimate of the sequencer |
-| doc/ | design note, design review, design failures, crossed corners, the README's pictures |
+| doc/ | design note, design review, design failures, crossed corners, measurement tests and the slips they were tried against, the recorded gain curve, the README's pictures |
 | signoff/ | the configurations (barley, crossings, residue_amp, current_dac), the locked limits and the pending list |
