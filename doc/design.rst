@@ -331,8 +331,8 @@ dropped, and every extracted capacitor is kept. signoff simulates the folded
 netlist through the DAC's ``extracted`` key, which must match the schematic
 and hold Magic's capacitance. One whole-converter conversion costs about
 19 s of one core at tt on the machine of the earlier steps (sine bench, design
-run), and 48 to 58 s on this step's machine with every core busy; a
-residue-path frame about 20 s there.
+run), and 41 to 46 s on this step's machine with every core busy (CI run of
+6518166); a residue-path frame about 20 s there (design runs).
 
 Changes from the thesis
 -----------------------
