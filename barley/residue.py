@@ -9,8 +9,8 @@ G = 16 * V2 / dV32, where V2 is the stage-2 top-plate differential after an
 integration and dV32 the step of the stage-2 32-unit capacitor, and the
 stage-2 result is D2s = 32 * V2 / dV32 LSB. The drawn amplifier and mismatch
 add an offset, so benches that judge the gain integrate each code at -16 and
-+16 LSB and take the slope. The first four frames warm the current DAC up to its
-periodic state and are not used.
++16 LSB and take the slope. The first WARMUP frames warm the current DAC up to
+its periodic state and are not used.
 """
 
 import numpy as np
@@ -183,28 +183,6 @@ def two_sign_gains(log, count):
     return slope_gains(stage2_results(log, 2 * count)), figures
 
 
-def measured_gains(corner, folder, levels, codes, name, title, both_signs=False, warmup=WARMUP):
-    """G at each code from one run, with the run's settling and hold figures.
-
-    With both_signs G is the slope between -16 and +16 LSB, so an offset of the
-    amplifier (under mismatch) does not read as a gain error.
-    """
-    if not both_signs:
-        log = bench.run({name: deck(corner, codes, levels, title=title, warmup=warmup)}, folder)[name]
-        return gains(log, len(codes))
-    log = bench.run({name: two_sign_deck(corner, codes, levels, title, warmup=warmup)}, folder)[name]
-    return two_sign_gains(log, len(codes))
-
-
-def probe_run(corner, folder, levels, label):
-    """The probe codes at both residue signs. Returns the predicted code, the
-    gains by code, the run's figures and its deck."""
-    text = two_sign_deck(corner, PROBE, levels, f"{label}: residue path at codes 8, 32, 56, both signs")
-    log = bench.run({f"{label}_probe": text}, folder)[f"{label}_probe"]
-    measured, figures = two_sign_gains(log, len(PROBE))
-    return code_from_probe(PROBE, measured), dict(zip(PROBE, measured)), figures, text
-
-
 def slope_gains(results):
     """G from D2s at -16 and then +16 LSB for each code, in turn."""
     results = np.asarray(results, dtype=float)
@@ -225,14 +203,6 @@ def code_from_probe(probe, measured):
         raise RecordError("the gain does not rise with the code: " + ", ".join(f"{g:.3f} at {c}" for c, g in zip(probe, measured)))
     curve = np.polyval(np.polyfit(probe, measured, 2), np.arange(64))
     return int(np.argmin(np.abs(curve - 8)))
-
-
-def predicted_code(corner, folder, levels, label="trim", both_signs=False):
-    """The code nearest G = 8 from one run at codes 8, 32 and 56 and a parabola
-    through them. Returns (code, gains by code)."""
-    measured, _ = measured_gains(corner, folder, levels, PROBE, f"{label}_probe",
-                                 f"{label}: residue path at codes 8, 32, 56", both_signs)
-    return code_from_probe(PROBE, measured), dict(zip(PROBE, measured))
 
 
 def transfer_figures(residues, found, linear=16):
