@@ -198,7 +198,7 @@ Blocks
        to the bias line when the enable turns them on.
      - largest step 1.19 to 1.28 % over five seeds at tt (dac_mismatch
        bench); best codes 23, 31 and 8 at tt, ss_cold and ff_hot (gain
-       bench); bias within 2 % 0.13 to 0.67 us after the supply ramp
+       bench); bias within 2 % 0.10 to 0.65 us after the supply ramp
        (startup bench); ripple on loop_n 0.22 to 0.26 mV (reference_stability
        bench), all design runs on the extracted DAC. Half the loop current
        brought the converter's analog power at tt from 221.5 to 195.0 uW
