@@ -183,6 +183,15 @@ def two_sign_gains(log, count):
     return slope_gains(stage2_results(log, 2 * count)), figures
 
 
+def probe_run(corner, folder, levels, label):
+    """The probe codes at both residue signs. Returns the predicted code, the
+    gains by code, the run's figures and its deck."""
+    text = two_sign_deck(corner, PROBE, levels, f"{label}: residue path at codes 8, 32, 56, both signs")
+    log = bench.run({f"{label}_probe": text}, folder)[f"{label}_probe"]
+    measured, figures = two_sign_gains(log, len(PROBE))
+    return code_from_probe(PROBE, measured), dict(zip(PROBE, measured)), figures, text
+
+
 def slope_gains(results):
     """G from D2s at -16 and then +16 LSB for each code, in turn."""
     results = np.asarray(results, dtype=float)
