@@ -13,7 +13,7 @@ from pathlib import Path
 
 from .spectrum import RecordError
 
-BUDGET = {"conversions": 150, "frames": 500}
+BUDGET = {"conversions": 150, "frames": 560}
 # command benches that simulate neither: the amplifier's noise and the comparator alone, and the logic
 NEITHER = {"noise", "amp_noise", "comparator_offset", "logic"}
 

@@ -31,7 +31,8 @@ def deck(corner, code=32):
     # the last whole conversion: its enable falls at phase 16, the bias is read at phase 17
     conversion -= 1
     bias_at = at(17)
-    top = corner.vdd - 0.43
+    # the stage-1 top plates after the array's initial state, 0.5 alpha1 below vdd
+    top = corner.vdd - 0.47
     return "\n".join([
         "current DAC reference levels from a supply ramp",
         f'.include "{corner.header}"',

@@ -19,8 +19,9 @@ bclk clk_src 0 v=v(vdd_src)*v(clk_unit)
 ben en_src 0 v=v(vdd_src)*v(en_unit)
 bpre pre_src 0 v=v(vdd_src)*v(pre_unit)
 bsteer steer_src 0 v=v(vdd_src)*v(steer_unit)
-* stage-1 top plates: at vdd while tracking, 0.425 V below it after the array's initial state
-binput input_src 0 v=v(vdd_src)*(1-0.236*(1-v(track_unit)))
+* stage-1 top plates: at vdd while tracking, 0.5 alpha1 = 0.47 V below it after the array's
+* initial state, which is where the pair's common source is lowest at low supply
+binput input_src 0 v=max(v(vdd_src)-0.47*(1-v(track_unit)),0)
 rclk clk_src clk 50
 ren en_src en 50
 rpre pre_src pre_b 50

@@ -1,4 +1,5 @@
-"""Largest stage-1 top-plate voltage when tracking starts, at full scale of alternating sign."""
+"""Largest stage-1 top-plate voltage over conversions at the overrange level
+(0.5 V a side) of alternating sign, and the tracking error after each step."""
 
 import sys
 from pathlib import Path
@@ -7,21 +8,24 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from barley import bench, reference, residue  # noqa: E402
 
-# Full scale of alternating sign, so every sample starts from a conversion that
+# Overrange of alternating sign (0.5 V a side, 1.0 V differential), the largest
+# input the overrange rows drive. The low side's top plate then settles at vdd
+# itself after the initial state. Every sample starts from a conversion that
 # left the bottom plates of its high side at ground. The first frame starts
 # from the array's initial state and is not judged.
 SIGNS = [1, -1, 1]
+LEVEL = 0.5
 CODE = 32
 HALVES = ["xb5.xpa", "xb5.xpb", "xb4.xpa", "xb0.xpb"]
 
 
 def inputs(corner):
     """Each frame's level, moved at 7.5 of the frame before with a 1 ns edge."""
-    points = {1: [(0.0, 0.9 + 0.4 * SIGNS[0])], -1: [(0.0, 0.9 - 0.4 * SIGNS[0])]}
+    points = {1: [(0.0, 0.9 + LEVEL * SIGNS[0])], -1: [(0.0, 0.9 - LEVEL * SIGNS[0])]}
     for frame, sign in enumerate(SIGNS[1:], start=1):
         when = bench.edge(bench.PHASES * (frame - 1) + 7.5, corner)
         for side in (1, -1):
-            points[side] += [(when, points[side][-1][1]), (when + 1e-9, 0.9 + 0.4 * side * sign)]
+            points[side] += [(when, points[side][-1][1]), (when + 1e-9, 0.9 + LEVEL * side * sign)]
     return bench.pwl_source("inp", "vinp", points[1]) + bench.pwl_source("inn", "vinn", points[-1])
 
 
@@ -29,10 +33,10 @@ def deck(corner, loop):
     at = lambda number: bench.edge(number, corner)
     origins = [bench.PHASES * frame for frame in range(len(SIGNS) + 1)]
     busy = origins[:-1]
-    text = [bench.deck_head(corner, "topplate: stage-1 top plates at full scale of alternating sign", klu=True),
+    text = [bench.deck_head(corner, "topplate: stage-1 top plates at overrange of alternating sign", klu=True),
             bench.supplies(corner), bench.clock(corner, bench.START), inputs(corner)]
 
-    # stage 1: sample, then every decision the way full scale takes it
+    # stage 1: sample, then every decision the way the clipped input takes it
     text.append(bench.pulse_source("rst_top", "rst_top", [(at(o + 0.5), at(o + 6.5)) for o in origins], corner))
     text.append(bench.pulse_source("track", "track", [(at(o + 1), at(o + 7)) for o in origins], corner))
     for flip in bench.BUS_FLIPS1:
@@ -59,7 +63,8 @@ def deck(corner, loop):
     for side in "pn":
         lines.append(f".meas tran top_{side} max v(xcore.top1{side}) from={judged:.4e} to={stop:.4e}")
 
-    # sampled value: each half's bottom plate against its source at the sampling instant
+    # Sampled value: each half's bottom plate against its source at the sampling
+    # instant. The step before it is 2.0 V differential, larger than full scale.
     for frame in range(1, len(SIGNS)):
         when = at(origins[frame] + 6.5) - 50e-12
         for index, half in enumerate(HALVES):

@@ -24,12 +24,14 @@ xn y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l={l} ad={0.29*wn} as={0.29*wn} pd
 xp y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l={l} ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 .ends
 
-* One flip of a bit. hold drives the half's starting switch and moved the
-* other one. moved waits for hold to fall, so the two never overlap, and it is
-* released after hold at the end of tracking so it cannot glitch on.
-.subckt cdac1_flip flip busy late hold moved vdd vss wn=0.42 wp=1.26
-xhold busy flip hold vdd vss cdac1_nor2 wn={wn} wp={wp}
-xmoved late hold moved vdd vss cdac1_nor2 wn={wn} wp={wp}
+* One flip of a bit. hold_gnd and hold_ref drive the starting switches of its
+* ground-starting and vref-starting halves, and moved the other switch of both.
+* moved waits for both holds to fall, so no half is driven both ways, and it is
+* released after the holds at the end of tracking so it cannot glitch on.
+.subckt cdac1_flip flip busy busy_ref late hold_gnd hold_ref moved vdd vss wn=0.42 wp=1.26
+xhold_gnd busy flip hold_gnd vdd vss cdac1_nor2 wn={wn} wp={wp}
+xhold_ref busy_ref flip hold_ref vdd vss cdac1_nor2 wn={wn} wp={wp}
+xmoved late hold_gnd hold_ref moved vdd vss cdac1_nor3 wn={wn} wp={1.5*wp} $ three pull-ups in series, half again as wide for the same rise
 .ends
 
 * One half: n cells of 3 x 3 um, its sampling segment and two drive switches.
@@ -46,24 +48,27 @@ cbottom bottom vss {1e-15*n}
 .ends
 
 * One capacitor of weight 2n units: four halves, two flips
-.subckt cdac1_bit topp topn vinp vinn gatep gaten vref up dn busy late vdd vss n=1 ws=0.42 wr=0.42 wg=0.42 wn=0.42 wp=1.26
-xup up busy late up_hold up_moved vdd vss cdac1_flip wn={wn} wp={wp}
-xdn dn busy late dn_hold dn_moved vdd vss cdac1_flip wn={wn} wp={wp}
-xpa topp vinp gatep vref dn_hold dn_moved vss cdac1_half n={n} ws={ws} wr={wr} wg={wg}
-xpb topp vinp gatep vref up_moved up_hold vss cdac1_half n={n} ws={ws} wr={wr} wg={wg}
-xna topn vinn gaten vref up_hold up_moved vss cdac1_half n={n} ws={ws} wr={wr} wg={wg}
-xnb topn vinn gaten vref dn_moved dn_hold vss cdac1_half n={n} ws={ws} wr={wr} wg={wg}
+.subckt cdac1_bit topp topn vinp vinn gatep gaten vref up dn busy busy_ref late vdd vss n=1 ws=0.42 wr=0.42 wg=0.42 wn=0.42 wp=1.26
+xup up busy busy_ref late up_hold_gnd up_hold_ref up_moved vdd vss cdac1_flip wn={wn} wp={wp}
+xdn dn busy busy_ref late dn_hold_gnd dn_hold_ref dn_moved vdd vss cdac1_flip wn={wn} wp={wp}
+xpa topp vinp gatep vref dn_hold_ref dn_moved vss cdac1_half n={n} ws={ws} wr={wr} wg={wg}
+xpb topp vinp gatep vref up_moved up_hold_gnd vss cdac1_half n={n} ws={ws} wr={wr} wg={wg}
+xna topn vinn gaten vref up_hold_ref up_moved vss cdac1_half n={n} ws={ws} wr={wr} wg={wg}
+xnb topn vinn gaten vref dn_moved dn_hold_gnd vss cdac1_half n={n} ws={ws} wr={wr} wg={wg}
 .ends
 
 .subckt cdac1 vinp vinn gatep gaten topp topn vref track rst_top up5 up4 up3 up2 up1 up0 dn5 dn4 dn3 dn2 dn1 dn0 vdd vss
 
-* capacitors 16 8 4 2 1 1, halves of n cells
-xb5 topp topn vinp vinn gatep gaten vref up5 dn5 busy late vdd vss cdac1_bit n=16 ws=1.6 wr=6.4 wg=1.3 wn=1.26 wp=3.78 $ vref switch 1 kohm at ss_cold, tau 0.35 ns on 336 fF
-xb4 topp topn vinp vinn gatep gaten vref up4 dn4 busy late vdd vss cdac1_bit n=8 ws=0.8 wr=3.2 wg=0.64 wn=0.84 wp=2.52
-xb3 topp topn vinp vinn gatep gaten vref up3 dn3 busy late vdd vss cdac1_bit n=4 ws=0.42 wr=1.6 wg=0.42
-xb2 topp topn vinp vinn gatep gaten vref up2 dn2 busy late vdd vss cdac1_bit n=2 ws=0.42 wr=0.8 wg=0.42
-xb1 topp topn vinp vinn gatep gaten vref up1 dn1 busy late vdd vss cdac1_bit n=1 ws=0.42 wr=0.42 wg=0.42
-xb0 topp topn vinp vinn gatep gaten vref up0 dn0 busy late vdd vss cdac1_bit n=1 ws=0.42 wr=0.42 wg=0.42
+* Capacitors 16 8 4 2 1 1, halves of n cells. The ground switches of the three
+* largest bits are 0.16 um a cell, so the bottom plates going to ground stay
+* there while the vref-starting halves start. At 0.08 um a cell they were
+* pulled up with the top plate, which still overshot by 67 mV at ff_hot.
+xb5 topp topn vinp vinn gatep gaten vref up5 dn5 busy busy_ref late vdd vss cdac1_bit n=16 ws=1.6 wr=6.4 wg=2.6 wn=1.26 wp=3.78 $ vref switch 1 kohm at ss_cold, tau 0.35 ns on 336 fF
+xb4 topp topn vinp vinn gatep gaten vref up4 dn4 busy busy_ref late vdd vss cdac1_bit n=8 ws=0.8 wr=3.2 wg=1.3 wn=0.84 wp=2.52
+xb3 topp topn vinp vinn gatep gaten vref up3 dn3 busy busy_ref late vdd vss cdac1_bit n=4 ws=0.42 wr=1.6 wg=0.65
+xb2 topp topn vinp vinn gatep gaten vref up2 dn2 busy busy_ref late vdd vss cdac1_bit n=2 ws=0.42 wr=0.8 wg=0.42
+xb1 topp topn vinp vinn gatep gaten vref up1 dn1 busy busy_ref late vdd vss cdac1_bit n=1 ws=0.42 wr=0.42 wg=0.42
+xb0 topp topn vinp vinn gatep gaten vref up0 dn0 busy busy_ref late vdd vss cdac1_bit n=1 ws=0.42 wr=0.42 wg=0.42
 
 * Drive enables. Every drive switch opens when the top-plate reset closes at
 * 0.5, so the flips can be cleared at 1.0 without a glitch and the bottom
@@ -71,6 +76,11 @@ xb0 topp topn vinp vinn gatep gaten vref up0 dn0 busy late vdd vss cdac1_bit n=1
 * or a moved switch would close for a moment as busy clears the holds. At the
 * end of tracking busy falls about 0.3 ns after track, once the bootstrapped
 * segments are off, and late another 0.2 ns later.
+* busy starts only the ground-starting halves and busy_ref the vref-starting
+* ones, about 0.25 ns later at ff_hot, so each top plate is pulled down first
+* and approaches its level from below. Started together, the wide LVT vref
+* switches ran ahead and the low side's top plate, which settles at vdd at
+* overrange, peaked 110 mV above it at ff_hot.
 xd1 track t1 vdd vss cdac1_inv l=0.3
 xd2 t1 t2 vdd vss cdac1_inv l=0.3
 xd3 t2 t3 vdd vss cdac1_inv l=0.3
@@ -83,18 +93,26 @@ xd5 t4 t5 vdd vss cdac1_inv l=0.3
 xd6 t5 t6 vdd vss cdac1_inv l=0.3
 xlate_b rst_top track t6 late_b vdd vss cdac1_nor3
 xlate late_b late vdd vss cdac1_inv wn=1.26 wp=2.52
+xd7 t6 t7 vdd vss cdac1_inv l=0.3 $ as the chain, two stages more for busy_ref
+xd8 t7 t8 vdd vss cdac1_inv l=0.3
+xbusy_ref_b r2 track t8 busy_ref_b vdd vss cdac1_nor3 $ as busy_b
+xbusy_ref busy_ref_b busy_ref vdd vss cdac1_inv wn=1.26 wp=2.52 $ as busy, same load
 
 * Top-plate reset; opening it is the sampling instant. It is wide so that it
 * holds the top plates near vdd while the bottom plates move to the input at
 * 1.0. The driver's weak pull-up opens it slowly, which cuts its charge kick
-* at the sampling instant from about 60 to 20 mV at ff_hot.
+* at the sampling instant from about 60 to 20 mV at ff_hot. At l = 0.15 the
+* reset leaked 80 to 450 nA at ff_hot, more as the plate fell from vdd, and the
+* held residue decayed by 0.28 % a period during the decisions. 38/0.18 um has
+* the same on-resistance and about 66 times less leakage slope.
 xrst rst_top rst_b vdd vss cdac1_inv wn=6.72 wp=1.68
-xresetp topp rst_b vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xresetn topn rst_b vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xresetp topp rst_b vdd vdd sky130_fd_pr__pfet_01v8 w=38 l=0.18 ad=11.02 as=11.02 pd=76.58 ps=76.58
+xresetn topn rst_b vdd vdd sky130_fd_pr__pfet_01v8 w=38 l=0.18 ad=11.02 as=11.02 pd=76.58 ps=76.58
 
 * wire loads, estimated until drawn
 cwtopp topp vss 30f
 cwtopn topn vss 30f
 cwbusy busy vss 20f
+cwbusy_ref busy_ref vss 20f
 cwlate late vss 20f
 .ends

@@ -57,22 +57,25 @@ xnor2_pb phase2 phase1 nor2_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1
 * at ss_cold; startup bench, CI, extracted). Three copies into 12 units let the window charge
 * spread 0.13 % at tt (schematic).
 xcopy bias loop_p vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 mult=4
-xdiode bias bias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=12 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=16 mult=16
+xdiode bias bias vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=12 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 m=16 mult=16
 * No filter capacitor on bias, so the line recovers from a wrong .ic start within a few en periods.
 * When en rises every sink leaves triode and hands part of its channel charge to the bias line,
 * a 93 mV kick with 0.5/8 um units and nothing to take it back (schematic). xbalance is a MOS
 * capacitor of the sinks' own length whose channel forms while en is high, so it takes that
-* charge back at every corner.
+* charge back at every corner. It and xcbalance grew with the sinks' width.
 * xcbalance takes the drains' overlap charge back from en_b.
-xcbalance bias en_b sky130_fd_pr__cap_mim_m3_1 w=2.85 l=2.85
-xbalance balance bias balance vss sky130_fd_pr__nfet_01v8 w=20 l=12 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcbalance bias en_b sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
+xbalance balance bias balance vss sky130_fd_pr__nfet_01v8 w=30 l=12 ad=8.7 as=8.7 pd=60.58 ps=60.58
 
 * base current, 84 units
-* Every sink is a 0.5/12 um unit. Against the first 0.5/1 um units the area and the overdrive
-* cut the random step error about threefold. Longer units matched better on the schematic, but
-* their channel charge and the longer wiring were still settling in the window on the drawn DAC.
+* Every sink is a 0.75/12 um unit. Against the first 0.5/1 um units the length cut the random
+* step error about threefold. Longer units matched better on the schematic, but their channel
+* charge and the longer wiring were still settling in the window on the drawn DAC. At 0.5 um the
+* sinks left saturation at ss, 125 C and 1.71 V, where the pair's common source sits near 0.35 V,
+* and 50 mV less vdd cut the trimmed gain 1.18 %. The width lowers the overdrive by a fifth at the
+* same current and step error, and the change is 0.59 % (trim probes, extracted).
 * 84 base units give a span of 147/84 = 1.75 between codes 63 and 0.
-xbase common bias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=12 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=84 mult=84
+xbase common bias vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=12 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 m=84 mult=84
 
 * bits, steered at the sink drains
 * The sink gates stay on bias, so a code change moves no charge on the bias line. A bit that is
@@ -85,7 +88,7 @@ xcode5_buf_n code5_d code5_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.
 xcode5_buf_p code5_d code5_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcode5_sw common code5_d drain5 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcode5_spill spill code5_b drain5 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsink5 drain5 bias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=12 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=32 mult=32
+xsink5 drain5 bias vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=12 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 m=32 mult=32
 
 * bit 4
 xcode4_inv_n code4_b code4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -94,7 +97,7 @@ xcode4_buf_n code4_d code4_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.
 xcode4_buf_p code4_d code4_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcode4_sw common code4_d drain4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcode4_spill spill code4_b drain4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsink4 drain4 bias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=12 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=16 mult=16
+xsink4 drain4 bias vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=12 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 m=16 mult=16
 
 * bit 3
 xcode3_inv_n code3_b code3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -103,7 +106,7 @@ xcode3_buf_n code3_d code3_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.
 xcode3_buf_p code3_d code3_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcode3_sw common code3_d drain3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xcode3_spill spill code3_b drain3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xsink3 drain3 bias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=12 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=8 mult=8
+xsink3 drain3 bias vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=12 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 m=8 mult=8
 
 * bit 2
 xcode2_inv_n code2_b code2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -112,7 +115,7 @@ xcode2_buf_n code2_d code2_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.
 xcode2_buf_p code2_d code2_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcode2_sw common code2_d drain2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcode2_spill spill code2_b drain2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsink2 drain2 bias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=12 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=4 mult=4
+xsink2 drain2 bias vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=12 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 m=4 mult=4
 
 * bit 1
 xcode1_inv_n code1_b code1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -121,7 +124,7 @@ xcode1_buf_n code1_d code1_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.
 xcode1_buf_p code1_d code1_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcode1_sw common code1_d drain1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcode1_spill spill code1_b drain1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsink1 drain1 bias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=12 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=2 mult=2
+xsink1 drain1 bias vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=12 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 m=2 mult=2
 
 * bit 0
 xcode0_inv_n code0_b code0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -130,7 +133,7 @@ xcode0_buf_n code0_d code0_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.
 xcode0_buf_p code0_d code0_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcode0_sw common code0_d drain0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcode0_spill spill code0_b drain0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsink0 drain0 bias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=12 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsink0 drain0 bias vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=12 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
 
 * enable
 xen_inv_n en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -115,9 +115,19 @@ base. Its reference is a constant-gm loop whose resistor is a switched
 capacitor of stage-2 unit cells clocked at 160 MHz, so the reference's gm is
 set by f * C_sc. The amplifier's input device copies the loop's gm device in
 type, length and current density, so G follows the ratio C_sc / C2 and the
-product f * t = 2, and the MIM corner drops out of it. The current DAC then
-trims only what is left (device mismatch between the loop and the pair,
+product f * t = 2, and the MIM corner should drop out of it. The current DAC
+then trims what is left (device mismatch between the loop and the pair,
 moderate-inversion curvature and the arrays' parasitics).
+
+On the drawn DAC the MIM corner drops out only in part. In moderate inversion
+the loop's gm R falls as its current rises, so the gain goes as the 0.75
+power of f * C_sc at tt (0.69 to 0.82 over the codes), and about a fifth of
+the switched capacitor's node is wiring that does not follow the MIM corner
+(trim probes at tt, extracted). Between ss at -40 C with passives low and ff
+at 125 C with passives high the trim code would have to run from below 0 to
+past 63, against the 6 to 54 that leave room for mismatch. The mend is a
+reference that sets gm itself against the switched capacitor, reviewed in
+doc/design_review.rst and not built yet.
 
 The background calibration loop is not built yet, so the sequencer loads the
 current-DAC code from ``cal_init`` at reset and holds it. The transistor
@@ -163,10 +173,14 @@ Blocks
        from overlapping, and the drive enables wait 0.3 ns after track falls
        for the segments to open. Every drive switch opens when the top-plate
        reset closes at 0.5, before the flips clear at 1.0, so the bottom
-       plates float up with the top plates instead of kicking them. The
-       reset is a 32 um PMOS, opened gently by a weak pull-up.
-     - alpha1 0.949 at ss_cold; the MSB move leaves 0.32 LSB (ss_cold) at its
-       comparison; top plates at most 1.93 V at ff_hot (topplate bench)
+       plates float up with the top plates instead of kicking them. At the
+       end of tracking the ground-starting halves start about 0.25 ns before
+       the vref-starting ones, so each top plate reaches its level from
+       below. The reset is a 38/0.18 um PMOS, opened gently by a weak
+       pull-up. Its length keeps its leakage at 125 C off the held residue.
+     - alpha1 0.949 at ss_cold; the MSB move leaves 0.37 LSB (ss_cold) at its
+       comparison; top plates at most 1.93 V at ff_hot with +-1.0 V inputs
+       (topplate bench, design runs)
    * - comparator
      - StrongARM latch with an NMOS pair (8/0.3 um, latch NMOS 2/0.3 um), evaluating while clk is
        low and en is high, followed by inverters and a NOR set-reset latch.
@@ -190,7 +204,8 @@ Blocks
        into 16 diode units, a
        non-overlap phase generator, and an LVT-sensed start-up device that
        is off at every corner once the DAC bias is up. The DAC is
-       I = Iunit * (84 + code) from 0.5/12 um sinks. Each bit steers its
+       I = Iunit * (84 + code) from 0.75/12 um sinks, wide enough to stay saturated
+       at the pair's lowest common source. Each bit steers its
        sinks' drains to the common node or, while off, to a spill follower,
        so every sink makes the same move at every code and a code change
        does not disturb the bias line. A MOS capacitor of the sinks' length,
@@ -224,20 +239,19 @@ metal 3. The drain switches, dumps and precharge devices are mirrored about
 the pair's axis, and the two 16 x 16 um integration capacitors sit side by
 side on one vss plate, symmetric about the same axis (1050 um2).
 
-In the current DAC the 163 sink units of 0.5/12 um (the base, the diode and
+In the current DAC the 163 sink units of 0.75/12 um (the base, the diode and
 the six binary groups) share source strips in rows of four pairs, the lower
 half being the point image of the upper half, so every group's centroid is
 the array's centre, with dummy rows and row-end dummies. Each row's drain
 tracks run out to the buses with a vss shield between neighbours, because
 the common and spill sides move apart during the window and the 114 fF
 between the unshielded common and drain5 tracks bent the steps. The balance capacitor is a row of ten
-2/12 um fingers under the array. The loop's gm device is a finger of the
+3/12 um fingers under the array. The loop's gm device is a finger of the
 amplifier's pair at twice its length (1.5/1 um, the same width and device) and
 the degenerated side four such fingers, each with tied dummies. The switched
 capacitor is 18 1 x 1 um MIM halves in two rows, the stage-2 unit cell. The routes to the capacitors run on four metal-4 levels,
 with loop_p on the highest and the bias and sc_node routes between it and
-en_b, because 0.73 fF from en_b moved the loop by 6 mV at every enable. The long units make the DAC about 22050 um2, six times
-its size with 0.5/1 um units.
+en_b, because 0.73 fF from en_b moved the loop by 6 mV at every enable. The long units make the DAC about 22970 um2.
 
 Benches and simulator settings
 ------------------------------

@@ -363,3 +363,111 @@ made.
        overrange rows 8, and three psrr records of 16 at two corners 96,
        which is 160 before any run's fill.
      - the budget lines at the end of CI; CI time in the README
+
+Mends of the drawn core
+-----------------------
+
+Findings 21, 22, 25 and 30 of the review of the drawn core were taken up in
+the circuits. Two are mended, one is mended with its row, and the gain
+range of finding 21 needs the architecture change reviewed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 30 30
+
+   * - #
+     - What was found
+     - What was done
+     - Covered by
+   * - 21
+     - The gain does not follow the capacitor corner. Measured on the drawn
+       DAC at tt: the gain goes as the 0.75 power of the switched
+       capacitor's clock (0.69 to 0.82 over the codes), and the 11.5 fF of
+       wiring on sc_top is about a fifth of the node. The gm R law is the
+       larger term, and without any wiring the two passive crossings would
+       still lie about 0.32 apart in ln G against the 0.30 of codes 6 to 54.
+     - Not mended. Denser loop devices, a shorter sc_top route and wider
+       sinks were tried (design failure notes). A reference that sets gm
+       against the switched capacitor is reviewed below and is the next
+       step.
+     - gain_ss_cold_rclow, gain_ff_hot_rchigh, trim_code_ss_cold_rclow and
+       trim_code_ff_hot_rchigh (crossings), trim_code (tt, ss_cold,
+       ff_hot); make crossings for the rest
+   * - 22
+     - The 0.5/12 um sinks left saturation at ss, 125 C and 1.71 V: 50 mV
+       less vdd cut the trimmed gain 1.18 %. With the tail pin held high the
+       change was 0.04 %, so the mirrors are not the cause.
+     - Sinks of 0.75/12 um, with xbalance and xcbalance grown with them.
+       The same 50 mV now moves the gain 0.59 % (trim probe, extracted).
+       reference_stability and the reference runs drive the pair's gates at
+       vdd - 0.47 V, the real top-plate level.
+     - supply_gain at ss_hot_low and ff_hot_rchigh (trim_supply bench)
+   * - 25
+     - At +-1.0 V the stage-1 top plates reached 2.014 V at ff_hot, because
+       the vref-starting halves ran ahead at the initial state.
+     - The ground-starting halves start first and the vref-starting ones
+       about 0.25 ns later, and the three largest bits have ground switches
+       of twice the width. The topplate bench drives the overrange level.
+     - topplate_max at ff_hot, topplate_max_crossings at ff_cold_high and
+       ff_hot_rchigh
+   * - 30
+     - dc_levels read 2.0 LSB at ff_hot. The cause is leakage of the
+       32/0.15 um top-plate reset PFETs at 125 C, which let the held residue
+       decay by 0.28 % a period during the decisions.
+     - Reset PFETs of 38/0.18 um with the same on-resistance. What is left
+       is the reset's charge kick, which expands the codes by up to 0.55 LSB
+       at ff_hot, and the model must carry it.
+     - dc_levels at ff_hot; model_agreement once the model is built
+
+Review of a reference that sets gm
+----------------------------------
+
+Today's loop sets a current, and the pair's gm follows f C_sc only as far as
+gm R is constant, which it is not in moderate inversion. A loop that
+measures gm directly removes that law. A replica finger at the pair's
+current density is stepped by a small voltage dV at the switched
+capacitor's clock, and the current step it gives is compared each period
+with the charge f C_sc dV that a switched capacitor charged to the same dV
+delivers. An integrator on the difference drives the replica's current, and
+the DAC copies it as today. Then gm = f C_sc at the pair's own inversion
+level, and G = f t alpha1 C_sc / C2 is a clock ratio times a capacitor ratio.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 45 35
+
+   * - Question
+     - Reading
+     - Consequence
+   * - What it removes
+     - The gm R law (0.14 to 0.19 in ln G over the capacitor range) and the
+       temperature and process terms of gm R.
+     - The capacitor spread left is the wiring on the switched capacitor,
+       which must then stay under about 5 % of the node
+   * - dV
+     - dV cancels to first order, as the replica and the switched capacitor
+       see the same step. A large-signal step of about the residue's range
+       (25 mV times alpha1) sets the average gm over the signal rather than
+       the small-signal value.
+     - dV from a tap of the stage-1 reference or a ratio of vdd, through
+       a switch
+   * - Mismatch
+     - Two replicas at fixed gates would see their offset against dV (2 mV
+       against 25 mV is 8 %). One replica stepped in time has no such
+       offset.
+     - One replica, stepped
+   * - The integrator
+     - An OTA and a MIM integrator. Its offset moves the replica's drain,
+       not the balance of charge, so it enters through the output resistance
+       only.
+     - About 10 to 20 uW, against the 5 uW left in the analog budget, so
+       the present loop's 50 uW must shrink with it
+   * - Start-up and stability
+     - A second loop around the present one, or in its place. It must start
+       from a dead supply and stay stable at ff, -40 C, 1.89 V, where the
+       first reference rang.
+     - bias_startup, reference_ripple and the reference rows rerun at every
+       crossing
+   * - Blocks and pins
+     - Inside current_dac, with no new pin.
+     - The DAC is drawn again

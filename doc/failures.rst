@@ -446,3 +446,111 @@ now 15 kohm, which holds the tail near 0.75 V at the largest current, and the
 steady copy reads 1.02 to 1.07 of the design value at every corner and
 crossing (startup bench, design runs, extracted DAC). bias_startup moved
 from 574, 669 and 133 ns to 567, 645 and 102 ns at tt, ss_cold and ff_hot.
+
+Top plates over the rating at overrange
+---------------------------------------
+
+The overrange rows drive +-1.0 V differential, and there the low side's top
+plate settles at vdd itself after the array's initial state. With every half
+starting at once at 7.0, the wide LVT vref switches ran ahead of the ground
+switches, and the top plate peaked at 2.014 V at ff_hot (topplate bench at
+0.5 V a side, schematic array) against the 1.95 V rating. The ground-starting
+halves now start first and the vref-starting ones about 0.25 ns later, from
+their own enable busy_ref, and the ground switches of the three largest bits
+are twice as wide. The peak at 7.0 is gone below the one at the start of
+tracking, and the bench reads 1.929 V at ff_hot, 1.933 V at ff_cold_high and
+1.944 V at ff_hot_rchigh (design runs, before the reset was lengthened).
+stage1_settling at ss_cold moved from 0.324 to 0.368 LSB and the overrange
+rows still clip and recover exactly at tt. Attempts:
+
+1. The start order alone: 1.969 V. The fast vref halves still lifted the top
+   plate and pulled the ground-going bottom plates back up to about 0.27 V
+   through their capacitors, because ground switches of 0.08 um a cell could
+   not hold them.
+2. The start order with a pull-up of a third on the vref holds' driver:
+   1.947 V at ff_hot, with no margin for the crossings and a slower initial
+   state at ss_cold. Not kept.
+3. The start order with the ground switches of the three largest bits at
+   0.16 um a cell: kept.
+
+Top-plate reset leakage at ff_hot
+---------------------------------
+
+dc_levels read exactly its 2 LSB limit at ff_hot (34 for 32 and 990 for
+992) and 0 at tt and ss_cold. The 32/0.15 um reset PFETs, with gate and
+source at vdd, leaked 80 nA at ff_hot with the plate at 1.8 V, 205 nA at
+1.45 V and 454 nA at 1.1 V (0.1 nA at tt), about 0.49 uA/V against 1.14 pF
+of top plate. The held residue therefore decayed by about 0.28 % a period
+during the decisions, and the error built up along the SAR path as
+-0.0028 times the sum of the six held residues (probe runs of the residue
+path on each level's own decisions, schematic array). The reset is now
+38/0.18 um, with the same on-resistance (95 ohm at ff_hot, 119 ohm at
+ss_cold) and about 66 times less leakage slope. The reset's charge kick at
+6.5 is left, which expands the codes by about 0.0011 times the first residue
+at ff_hot and 0.0006 at tt, up to 0.55 LSB at the ends of the range. In a
+whole-converter run at ff_hot the eight levels then read 31, 192, 352, 511,
+512, 672, 832 and 993 (design run, schematic array).
+
+Current-DAC sinks out of saturation
+-----------------------------------
+
+At ss, 125 C and 1.71 V the pair's common source sits near 0.35 to 0.4 V, and
+the 0.5/12 um sinks held their current only from about 0.65 V: with the tail
+pin held by a source the window current read 62.8 uA at 0.35 V, 70.9 at
+0.5 V and 73.2 at 0.8 V (code 35, extracted DAC). With the tail pin held at
+0.8 V, 50 mV less vdd moved the current only 0.04 %, so the PMOS copies and
+the loop mirror are not the problem. On the residue path the trimmed gain
+fell 1.18 % for 50 mV less vdd (8.003 to 7.909 at code 35). The sinks are
+now 0.75/12 um, which lowers their overdrive by a fifth at the same current.
+The step error between codes depends on the length alone at a given current,
+so dac_step does not move. The change for 50 mV is now 0.59 % at ss_hot_low.
+At 1.0/12 um it was 0.33 %, for twice the gate area on the bias line.
+
+Fixing the sinks raises the gain wherever they were in triode, and they were
+in triode at slow and cold corners as well. At ss, -40 C, 1.71 V with
+passives low the gain at code 0 rose from 7.90 to 8.27 (8.5 at 1.0/12 um),
+so that crossing, which trimmed at code 2, now cannot reach 8. At ff, 125 C,
+1.89 V with passives high the gain at code 63 rose from 7.74 to 7.95. Both
+crossings can trim within 1 % only while the gain at code 0 of the first
+over the gain at code 63 of the second stays under 1.020. That ratio was
+1.021 with 0.5 um sinks, and is 1.041 with 0.75 um (trim probes, extracted
+DAC). The narrow sinks therefore hid part of the gain error of the next
+note.
+
+Gain outside the DAC's range at the passive crossings
+-----------------------------------------------------
+
+ss at -40 C and 1.71 V with passives low trims at code 2 and ff at 125 C and
+1.89 V with passives high reaches only 7.75 at code 63. The plan asks for
+codes 6 to 54 at every corner. The two terms were measured on the drawn DAC
+(trim probes on the residue path at codes 8, 32 and 56, tt, extracted):
+
+* The switched capacitor's clock alone at 0.8 and 1.25 times 160 MHz, which
+  changes its resistance with no parasitic change: the gain at code 32 goes
+  as the 0.75 power of f (0.82 at code 8, 0.69 at code 56). This is the
+  loop's gm R law in moderate inversion.
+* The 11.5 fF of extracted wiring on sc_top removed: the gain at code 32 fell
+  16.8 %, from 8.36 to 6.95, so the wiring holds about a fifth of the node.
+
+From cap nominal to cap high at tt these give about -6.4 points from the gm R
+law and -4.0 points from the wiring. Across the whole capacitor range the gm
+R law alone spreads the gain by about 0.14 in ln G at tt and 0.19 at
+ff 125 C, and codes 6 to 54 span only about 0.30. With no wiring at all the
+two crossings would still be about 0.32 apart, so cutting the wiring cannot
+bring them inside the window alone. Attempts:
+
+1. xgm and xgm_wide at 0.75/2 um, four times the pair's current density,
+   which in the EKV model brings the exponent near 1: the loop current rose
+   so far that the gain at code 8 went from 7.35 to 11.7 at tt and fell with
+   the code at ff 125 C with passives high (8.06, 7.17 and 5.90 at codes 8,
+   32 and 56), as the amplifier left its range. Centring it again needs about
+   ten switched-capacitor halves, twice today's wiring share. Not kept.
+2. The exit column of the switched capacitor beside its switches: the
+   wiring fell from 11.5 to 10.3 fF. The rest is the array's own straps over
+   its bottom plate. Not kept, as it moves the gain about 1 %.
+3. Wider sinks (previous note): they widen the spread.
+
+The mend that remains is a reference that sets gm itself against the switched
+capacitor instead of a current, reviewed in doc/design_review.rst. Until it
+is built, gain_ss_cold_rclow and the trimmed-code rows stay in
+signoff/pending.

@@ -18,18 +18,18 @@ START = (0.42, 0.5)
 SC_SWITCH = 1.1
 CLOOP = 22                  # side of each MIM, um
 CFILTER = 10
-CBALANCE = 2.85
+CBALANCE = 3.5
 SC_UNITS = 18               # 1 x 1 um halves of the switched capacitor
 DIODE = 16                  # units of xdiode in the sink array
 
 # DAC sizes
-UNIT = (0.5, 12.0)
+UNIT = (0.75, 12.0)
 BASE = 84
 BITS = [("drain5", 32), ("drain4", 16), ("drain3", 8), ("drain2", 4), ("drain1", 2), ("drain0", 1)]
 BIT_SWITCH = [2, 1, 0.5, 0.42, 0.42, 0.42]
 ENABLE_SWITCH = (2, 2)      # w of each finger, fingers
 SPILL_SWITCH = 2
-BALANCE = (2.0, 10)         # w of each finger, fingers, at the unit's length
+BALANCE = (3.0, 10)         # w of each finger, fingers, at the unit's length
 BALANCE_DRIVER = (2, (0.42, 1))     # nfet w, pfet w and l
 
 # sink rows, relative to the bottom of each row's substrate tap
