@@ -178,9 +178,9 @@ Blocks
        the vref-starting ones, so each top plate reaches its level from
        below. The reset is a 38/0.18 um PMOS, opened gently by a weak
        pull-up. Its length keeps its leakage at 125 C off the held residue.
-     - alpha1 0.949 at ss_cold; the MSB move leaves 0.37 LSB (ss_cold) at its
+     - alpha1 0.947 at ss_cold; the MSB move leaves 0.37 LSB (ss_cold) at its
        comparison; top plates at most 1.93 V at ff_hot with +-1.0 V inputs
-       (topplate bench, design runs)
+       (topplate bench, CI)
    * - comparator
      - StrongARM latch with an NMOS pair (8/0.3 um, latch NMOS 2/0.3 um), evaluating while clk is
        low and en is high, followed by inverters and a NOR set-reset latch.
@@ -211,11 +211,12 @@ Blocks
        does not disturb the bias line. A MOS capacitor of the sinks' length,
        driven against the enable, takes back the charge that the sinks hand
        to the bias line when the enable turns them on.
-     - largest step 1.19 to 1.28 % over five seeds at tt (dac_mismatch
-       bench); best codes 23, 31 and 8 at tt, ss_cold and ff_hot (gain
-       bench); bias within 2 % 0.10 to 0.65 us after the supply ramp
-       (startup bench); ripple on loop_n 0.22 to 0.26 mV (reference_stability
-       bench), all design runs on the extracted DAC. Half the loop current
+     - largest step 1.22 to 1.31 % over five seeds at tt (dac_mismatch
+       bench); best codes 17, 25 and 1 at tt, ss_cold and ff_hot (gain
+       bench); bias within 2 % 0.19 to 0.59 us after the supply ramp
+       (startup bench); ripple on loop_n 0.23 to 0.25 mV (reference_stability
+       bench), all from the CI run of e8a5da7 on the extracted DAC; a 50 mV
+       supply step moves the trimmed gain 0.78 % at ss, 125 C, 1.71 V. Half the loop current
        brought the converter's analog power at tt from 221.5 to 195.0 uW
        (sine bench, design run)
    * - cdac2
@@ -223,6 +224,48 @@ Blocks
        and a NOR per flip, and an LVT vref switch of 2.2 um on the 85 fF MSB
        half.
      - the MSB move leaves 0.06 LSB at its comparison at ss_cold
+
+Power
+-----
+
+The analog side draws 207.6 uW at tt and 10 MS/s (sine bench, CI), over
+the 200 uW that the logic's budget leaves it. Supply meters on each block of
+one sine run at tt (conversions 2 to 9, code 17, design run with the drawn
+amplifier and DAC) split it as below. The tail current flows from vdd
+through the amplifier's precharge devices, so it is counted in the
+amplifier.
+
+.. list-table:: Analog power at tt
+   :header-rows: 1
+
+   * - Block
+     - uW
+   * - current DAC (loop, bias copies, phase generator, enable)
+     - 72.6
+   * - clock buffer
+     - 36.7
+   * - comparators (both)
+     - 34.7
+   * - residue amplifier with the tail current
+     - 29.7
+   * - stage-1 array (switch drivers, delay chains, reset)
+     - 22.0
+   * - vref (both arrays)
+     - 6.0
+   * - stage-2 array
+     - 3.4
+   * - bootstrap circuits (both)
+     - 3.2
+   * - total
+     - 208.3
+
+Two changes of this step cost the 13 uW over the earlier 194.8 uW. The
+stage-1 array's logic drew 13.6 uW with one hold gate per flip, and draws
+22.0 uW with a hold gate for each starting switch and the later vref enable.
+The 0.75/12 um sinks, which now hold their current, put 4.4 uW more in the
+DAC and 1.4 uW more in the amplifier at the trimmed code (same meters, with
+the earlier array or the earlier DAC swapped in). Halving the hold gates,
+which now drive one switch each, is the first place to take it back.
 
 Layout
 ------

@@ -398,7 +398,9 @@ range of finding 21 needs the architecture change reviewed below.
        less vdd cut the trimmed gain 1.18 %. With the tail pin held high the
        change was 0.04 %, so the mirrors are not the cause.
      - Sinks of 0.75/12 um, with xbalance and xcbalance grown with them.
-       The same 50 mV now moves the gain 0.59 % (trim probe, extracted).
+       The same 50 mV now moves the gain 0.59 % at code 35 (trim probe,
+       extracted) and 0.78 % at the trimmed code (CI run of e8a5da7), for
+       5.8 uW more at tt.
        reference_stability and the reference runs drive the pair's gates at
        vdd - 0.47 V, the real top-plate level.
      - supply_gain at ss_hot_low and ff_hot_rchigh (trim_supply bench)
@@ -416,7 +418,8 @@ range of finding 21 needs the architecture change reviewed below.
        decay by 0.28 % a period during the decisions.
      - Reset PFETs of 38/0.18 um with the same on-resistance. What is left
        is the reset's charge kick, which expands the codes by up to 0.55 LSB
-       at ff_hot, and the model must carry it.
+       at ff_hot, and the model must carry it. dc_levels reads 1.0 LSB at
+       ff_hot (CI run of e8a5da7).
      - dc_levels at ff_hot; model_agreement once the model is built
 
 Review of a reference that sets gm
