@@ -27,9 +27,10 @@ and the sequencer is synthesizable SystemVerilog that runs inside ngspice throug
 The residue amplifier and the current DAC are drawn, pass signoff's DRC and LVS, and are simulated as extracted
 from their layouts (capacitance only; the DAC's parallel units folded into one instance each) in every bench. The
 other analog blocks are schematics with junction areas and estimated wire loads, and the sequencer runs as RTL in
-d_cosim. There is no model yet. Each figure names its run: "CI" is the `bash .ci/run` of commit e8a5da7 on a
-clean clone with an empty HOME, "design" a `signoff sim` of that bench made while designing, after the last
-circuit change, and `make sine` the README's first command on a fresh clone.
+d_cosim. There is no model yet. Each figure names its run: "CI" is `make test`, the test command that
+`bash .ci/run` calls, on the tree of commit e8a5da7 (a clean-clone `bash .ci/run` of it had not ended when these
+figures were written), "design" a `signoff sim` of that bench made while designing, after the last circuit
+change, and `make sine` the README's first command on a fresh clone.
 
 | Row (specification) | Limit | Figure | Corner | Bench (run) | Source |
 |---|---|---|---|---|---|
