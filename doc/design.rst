@@ -180,7 +180,7 @@ Blocks
        pull-up. Its length keeps its leakage at 125 C off the held residue.
      - alpha1 0.947 at ss_cold; the MSB move leaves 0.37 LSB (ss_cold) at its
        comparison; top plates at most 1.93 V at ff_hot with +-1.0 V inputs
-       (topplate bench, CI)
+       (topplate bench, make test on e8a5da7)
    * - comparator
      - StrongARM latch with an NMOS pair (8/0.3 um, latch NMOS 2/0.3 um), evaluating while clk is
        low and en is high, followed by inverters and a NOR set-reset latch.
@@ -215,7 +215,7 @@ Blocks
        bench); best codes 17, 25 and 1 at tt, ss_cold and ff_hot (gain
        bench); bias within 2 % 0.19 to 0.59 us after the supply ramp
        (startup bench); ripple on loop_n 0.23 to 0.25 mV (reference_stability
-       bench), all from the CI run of e8a5da7 on the extracted DAC; a 50 mV
+       bench), all from make test on e8a5da7 with the extracted DAC; a 50 mV
        supply step moves the trimmed gain 0.78 % at ss, 125 C, 1.71 V. Half the loop current
        brought the converter's analog power at tt from 221.5 to 195.0 uW
        (sine bench, design run)
@@ -228,7 +228,7 @@ Blocks
 Power
 -----
 
-The analog side draws 207.6 uW at tt and 10 MS/s (sine bench, CI), over
+The analog side draws 207.6 uW at tt and 10 MS/s (sine bench, make test on e8a5da7), over
 the 200 uW that the logic's budget leaves it. Supply meters on each block of
 one sine run at tt (conversions 2 to 9, code 17, design run with the drawn
 amplifier and DAC) split it as below. The tail current flows from vdd

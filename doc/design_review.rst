@@ -399,7 +399,7 @@ range of finding 21 needs the architecture change reviewed below.
        change was 0.04 %, so the mirrors are not the cause.
      - Sinks of 0.75/12 um, with xbalance and xcbalance grown with them.
        The same 50 mV now moves the gain 0.59 % at code 35 (trim probe,
-       extracted) and 0.78 % at the trimmed code (CI run of e8a5da7), for
+       extracted) and 0.78 % at the trimmed code (make test on e8a5da7), for
        5.8 uW more at tt.
        reference_stability and the reference runs drive the pair's gates at
        vdd - 0.47 V, the real top-plate level.
@@ -419,7 +419,7 @@ range of finding 21 needs the architecture change reviewed below.
      - Reset PFETs of 38/0.18 um with the same on-resistance. What is left
        is the reset's charge kick, which expands the codes by up to 0.55 LSB
        at ff_hot, and the model must carry it. dc_levels reads 1.0 LSB at
-       ff_hot (CI run of e8a5da7).
+       ff_hot (make test on e8a5da7).
      - dc_levels at ff_hot; model_agreement once the model is built
 
 Review of a reference that sets gm

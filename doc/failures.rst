@@ -459,7 +459,7 @@ halves now start first and the vref-starting ones about 0.25 ns later, from
 their own enable busy_ref, and the ground switches of the three largest bits
 are twice as wide. The peak at 7.0 is gone below the one at the start of
 tracking, and the bench reads 1.930 V at ff_hot, 1.932 V at ff_cold_high and
-1.944 V at ff_hot_rchigh (CI run of e8a5da7). stage1_settling at ss_cold
+1.944 V at ff_hot_rchigh (make test on e8a5da7). stage1_settling at ss_cold
 moved from 0.324 to 0.367 LSB and the overrange rows still clip and recover
 exactly. The extra hold gates cost power (design note). Attempts:
 
@@ -490,7 +490,7 @@ ss_cold) and about 66 times less leakage slope. The reset's charge kick at
 at ff_hot and 0.0006 at tt, up to 0.55 LSB at the ends of the range. In a
 whole-converter run at ff_hot the eight levels then read 31, 192, 352, 511,
 512, 672, 832 and 993 (design run, schematic array), and dc_levels reads
-1.0 LSB at ff_hot (CI run of e8a5da7).
+1.0 LSB at ff_hot (make test on e8a5da7).
 
 Current-DAC sinks out of saturation
 -----------------------------------
@@ -506,7 +506,7 @@ now 0.75/12 um, which lowers their overdrive by a fifth at the same current.
 The step error between codes depends on the length alone at a given current,
 so dac_step does not move (1.22 to 1.31 % over five seeds). The change for
 50 mV is now 0.59 % at code 35 (trim probe) and 0.78 % at the trimmed code 25
-(trim_supply, CI run of e8a5da7). At 1.0/12 um it was 0.33 %, for twice the
+(trim_supply, make test on e8a5da7). At 1.0/12 um it was 0.33 %, for twice the
 gate area on the bias line. The wider sinks cost 5.8 uW at tt, and
 reference_window_spread at ss_cold_rclow went from 0.077 to 0.1004 %,
 just over its 0.1 % limit, in the same step that moved the pair's gates in
