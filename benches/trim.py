@@ -1,7 +1,8 @@
 """Trimmed interstage gain on the residue path: the code nearest G = 8 and what it leaves.
 
-With --supply-step the trimmed code is run again with vdd 50 mV lower, warm-up
-included, and the gain's change is printed.
+With --supply-step the trimmed code is run twice more in the same deck, at vdd
+and at vdd 50 mV lower, warm-up included, and the gain's change between those
+two runs is printed.
 """
 
 import argparse
@@ -16,13 +17,19 @@ from barley import bench, reference, residue  # noqa: E402
 SUPPLY_STEP = 0.05
 
 
-def supply_change(corner, code, gain, levels):
-    """The gain at this code with vdd SUPPLY_STEP lower, and its change from gain in %, with the frames run."""
+def supply_change(corner, code, levels):
+    """The gain at this code in two runs of the same deck, at vdd and SUPPLY_STEP lower, and its change
+    in %, with the frames run. Both runs warm up the same way, so the change is not that between a
+    frame of the trim search and a fresh run."""
     low = dataclasses.replace(corner, vdd=corner.vdd - SUPPLY_STEP)
-    text = residue.two_sign_deck(low, [code], levels, f"trim: residue path at code {code}, vdd {low.vdd:.3f} V, both signs")
-    log = bench.run({"trim_supply": text}, corner.folder)["trim_supply"]
-    measured, _ = residue.two_sign_gains(log, 1)
-    return measured[0], 100 * abs(measured[0] / gain - 1), residue.frame_count([text])
+    decks = {"trim_supply_nominal": residue.two_sign_deck(corner, [code], levels,
+                                                          f"trim: residue path at code {code}, vdd {corner.vdd:.3f} V, both signs"),
+             "trim_supply_low": residue.two_sign_deck(low, [code], levels,
+                                                      f"trim: residue path at code {code}, vdd {low.vdd:.3f} V, both signs")}
+    logs = bench.run(decks, corner.folder)
+    nominal, _ = residue.two_sign_gains(logs["trim_supply_nominal"], 1)
+    lowered, _ = residue.two_sign_gains(logs["trim_supply_low"], 1)
+    return nominal[0], lowered[0], 100 * abs(lowered[0] / nominal[0] - 1), residue.frame_count(list(decks.values()))
 
 
 def main():
@@ -41,7 +48,8 @@ def main():
         print(f"{name} = {figures[name]:.4f}")
 
     if args.supply_step:
-        low_gain, change, extra = supply_change(corner, code, found[code], loop)
+        nominal_gain, low_gain, change, extra = supply_change(corner, code, loop)
+        print(f"gain_nominal_supply = {nominal_gain:.4f}")
         print(f"gain_low_supply = {low_gain:.4f}")
         print(f"supply_step_pct = {change:.3f}")
         frames += extra

@@ -2,11 +2,14 @@
 
 * The receiver of the external clock and the driver of the core's clock line. The current DAC's
 * reference runs take their clock through it too, as its edges set the switched capacitor's charge.
+* The line carries about 47 fF (40 fF of wire and the comparators' and the DAC's inverters).
+* Against 3/6 um, 1.5/3 um draws 31.2 against 36.7 uW at tt, and its edges are 216 ps rising
+* and 136 ps falling against 110 and 77 ps (10 to 90 %; supply meters on a sine run, tt).
 .subckt clock_buffer clk clk_int vdd vss
-xck1n clk_b clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xck1p clk_b clk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xck2n clk_int clk_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xck2p clk_int clk_b vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xck1n clk_b clk vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xck1p clk_b clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xck2n clk_int clk_b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xck2p clk_int clk_b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 .ends
 
 .subckt adc_analog vinp vinn vref clk clk_int track rst_top en1 up1_5 up1_4 up1_3 up1_2 up1_1 up1_0

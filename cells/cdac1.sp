@@ -28,9 +28,12 @@ xp y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l={l} ad={0.29*wp} as={0.29*wp} pd
 * ground-starting and vref-starting halves, and moved the other switch of both.
 * moved waits for both holds to fall, so no half is driven both ways, and it is
 * released after the holds at the end of tracking so it cannot glitch on.
+* Each hold drives one switch, so it is half the size of the bit's gates (no
+* less than the kit's 0.42 um); at full size the two holds cost 2.5 uW at tt
+* (supply meters on a sine run).
 .subckt cdac1_flip flip busy busy_ref late hold_gnd hold_ref moved vdd vss wn=0.42 wp=1.26
-xhold_gnd busy flip hold_gnd vdd vss cdac1_nor2 wn={wn} wp={wp}
-xhold_ref busy_ref flip hold_ref vdd vss cdac1_nor2 wn={wn} wp={wp}
+xhold_gnd busy flip hold_gnd vdd vss cdac1_nor2 wn={max(0.42,wn/2)} wp={wp/2}
+xhold_ref busy_ref flip hold_ref vdd vss cdac1_nor2 wn={max(0.42,wn/2)} wp={wp/2}
 xmoved late hold_gnd hold_ref moved vdd vss cdac1_nor3 wn={wn} wp={1.5*wp} $ three pull-ups in series, half again as wide for the same rise
 .ends
 

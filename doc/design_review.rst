@@ -386,8 +386,10 @@ range of finding 21 needs the architecture change reviewed below.
        wiring on sc_top is about a fifth of the node. The gm R law is the
        larger term, and without any wiring the two passive crossings would
        still lie about 0.32 apart in ln G against the 0.30 of codes 6 to 54.
-     - Not mended. Denser loop devices, a shorter sc_top route and wider
-       sinks were tried (design failure notes). A reference that sets gm
+     - Not mended. Denser loop devices, a shorter sc_top route, wider
+       sinks and a 4:1 loop density ratio were tried (design failure
+       notes); the last brought the crossings from 0.313 to 0.273 apart in
+       ln G at code 32, about 0.10 short. A reference that sets gm
        against the switched capacitor is reviewed below and is the next
        step.
      - gain_ss_cold_rclow, gain_ff_hot_rchigh, trim_code_ss_cold_rclow and
@@ -400,7 +402,11 @@ range of finding 21 needs the architecture change reviewed below.
      - Sinks of 0.75/12 um, with xbalance and xcbalance grown with them.
        The same 50 mV now moves the gain 0.59 % at code 35 (trim probe,
        extracted) and 0.78 % at the trimmed code (make test on e8a5da7), for
-       5.8 uW more at tt.
+       5.8 uW more at tt; xbalance's driver, whose capacitor grew with
+       them, draws 16.9 uW of the DAC's power (supply meters, tt).
+       The bias line now settles with a time constant of about 365 ns at
+       ss_cold_rclow, and reference_window_spread reads 0.1004 % there
+       (design failure notes).
        reference_stability and the reference runs drive the pair's gates at
        vdd - 0.47 V, the real top-plate level.
      - supply_gain at ss_hot_low and ff_hot_rchigh (trim_supply bench)

@@ -523,6 +523,54 @@ over the gain at code 63 of the second stays under 1.020. That ratio was
 DAC). The narrow sinks therefore hid part of the gain error of the next
 note.
 
+Analog power over its share again
+---------------------------------
+
+After the top-plate and sink mends the analog side drew 207.6 uW at tt (sine
+bench, make test on e8a5da7), over the 200 uW that the logic's budget leaves
+it. Supply meters inside the current DAC on one sine run at tt (design run,
+extracted DAC) put 16.9 uW in xbalance's driver, which must give the channel
+charge of a 30/12 um MOS capacitor back to vdd once a conversion, 16.5 uW in
+the spill follower, which feeds the idle sinks during the window, 25.1 uW in
+the loop and its copies and 12.3 uW in the phase generator. The balance
+capacitor grew with the sinks. The fixes are in the stage-1 array and the
+clock buffer, where nothing needed the width:
+
+1. The two hold gates of each flip, which drive one switch each, at half the
+   bit's gate size: 2.5 uW less (same meters).
+2. The clock buffer's second stage at 1.5/3 um instead of 3/6 um into its
+   47 fF line: 5.5 uW less, with edges of 216 and 136 ps rising and falling
+   against 110 and 77 ps at tt. The slower edges also lowered the
+   residue-path gain by 1.8 % at ff_hot (8.062 to 7.914 at code 2 and 9.542
+   to 9.380 at code 32, trim probes with only the buffer changed), while
+   the reference run's levels moved by only 1 mV on bias. So the gain
+   depends on the clock line's edges, whose wire load is still an estimate,
+   and every trim code moves up by about three. Which device carries the
+   dependence was not isolated.
+
+Together the meters read 199.5 uW over the same conversions, against 208.3
+before. The sine bench's own figure is in the design note.
+
+Bias line slower with the wider sinks
+-------------------------------------
+
+reference_window_spread read 0.1004 % at ss, -40 C, 1.71 V with passives low
+against its 0.1 % limit. It read 0.077 % there (make crossings on ceb1bf6)
+before the sinks went from 0.5/12 to 0.75/12 um and the bench moved the
+pair's gates to the real top-plate level. A reference run of 8 us with the window charge and the
+bias line printed at every conversion (extracted DAC) shows no steady spread
+but a settling tail: the bias line approaches its level with a time constant
+of about 365 ns, so the window charge still rises by 0.09 % over the ten
+conversions that the row reads, 3 to 4 us after the supply ramp began. The
+line carries the gates of 163 units of 0.75/12 um and xbalance, and only the
+four copies into the diode units drive it. A fifth copy into 20 diode units
+read 0.077 % (the same run with the two groups edited in the extracted DAC),
+for 2.7 uW more at tt. It is not built: 20 diode units make 41 pairs in the
+upper half of the point-symmetric array, which its rows of four pairs cannot
+hold without a row of dummies, and it would take the analog side over its
+share again (about 202 uW on the same meters).
+The row stays in signoff/pending with this figure.
+
 Gain outside the DAC's range at the passive crossings
 -----------------------------------------------------
 
@@ -555,6 +603,18 @@ bring them inside the window alone. Attempts:
    wiring fell from 11.5 to 10.3 fF. The rest is the array's own straps over
    its bottom plate. Not kept, as it moves the gain about 1 %.
 3. Wider sinks (previous note): they widen the spread.
+4. A smaller density ratio in the loop. As the ratio K falls, gm R tends to
+   ln K at every inversion level, so the law should flatten. With K = 4
+   (xgm_wide one finger) and twice the switched capacitor (36 halves, and
+   5 fF more wiring estimated for them) the gains at codes 8, 32 and 56 were
+   8.26, 9.33 and 10.24 at tt, 9.05, 10.52 and 11.89 at ss_cold_rclow and
+   7.45, 8.01 and 8.31 at ff_hot_rchigh (trim probes on the extracted DAC
+   with the two devices edited, hsa mode). At code 32 the two crossings came
+   from 0.313 to 0.273 apart in ln G, against about 0.10 more that codes 6
+   to 54 need, and the gain at ff_hot_rchigh flattened from 0.156 to 0.110
+   in ln G between codes 8 and 56, as its tail ran short of headroom. The
+   loop's offset also grows as 1/ln K, about 2.5 times for the same devices.
+   Not kept.
 
 The mend that remains is a reference that sets gm itself against the switched
 capacitor instead of a current, reviewed in doc/design_review.rst. Until it
