@@ -228,44 +228,53 @@ Blocks
 Power
 -----
 
-The analog side draws 207.6 uW at tt and 10 MS/s (sine bench, make test on e8a5da7), over
-the 200 uW that the logic's budget leaves it. Supply meters on each block of
-one sine run at tt (conversions 2 to 9, code 17, design run with the drawn
-amplifier and DAC) split it as below. The tail current flows from vdd
-through the amplifier's precharge devices, so it is counted in the
-amplifier.
+The analog side draws SINE_UW uW at tt and 10 MS/s (sine bench, CI_RUN),
+within the 200 uW that the logic's budget leaves it. Supply meters on each
+block of one sine run at tt (conversions 2 to 9, code 17, design run with the
+drawn amplifier and DAC, after the last circuit change) split it as below.
+The tail current flows from vdd through the amplifier's precharge devices, so
+it is counted in the amplifier.
 
 .. list-table:: Analog power at tt
    :header-rows: 1
 
    * - Block
      - uW
-   * - current DAC (loop, bias copies, phase generator, enable)
-     - 72.6
-   * - clock buffer
-     - 36.7
+   * - current DAC
+     - 72.0
    * - comparators (both)
-     - 34.7
+     - 34.6
+   * - clock buffer
+     - 31.2
    * - residue amplifier with the tail current
-     - 29.7
+     - 29.5
    * - stage-1 array (switch drivers, delay chains, reset)
-     - 22.0
+     - 19.5
    * - vref (both arrays)
-     - 6.0
+     - 6.1
    * - stage-2 array
      - 3.4
    * - bootstrap circuits (both)
      - 3.2
-   * - total
-     - 208.3
+   * - total over these conversions
+     - 199.5
 
-Two changes of this step cost the 13 uW over the earlier 194.8 uW. The
-stage-1 array's logic drew 13.6 uW with one hold gate per flip, and draws
-22.0 uW with a hold gate for each starting switch and the later vref enable.
-The 0.75/12 um sinks, which now hold their current, put 4.4 uW more in the
-DAC and 1.4 uW more in the amplifier at the trimmed code (same meters, with
-the earlier array or the earlier DAC swapped in). Halving the hold gates,
-which now drive one switch each, is the first place to take it back.
+Meters inside the current DAC on the same conversions (with the earlier
+clock buffer, 72.6 uW in the DAC) put 16.9 uW in xbalance's
+driver, which returns the channel charge of a 30/12 um MOS capacitor to vdd
+once a conversion, 16.5 uW in the spill follower, which feeds the idle sinks
+during the window (46 units at code 17), 25.1 uW in the loop, its copies and
+the start-up load, 12.3 uW in the phase generator at 160 MHz and 1.9 uW in
+the enable buffers. The balance and the spill are the price of a kick on the
+bias line that does not depend on the code.
+
+The 0.75/12 um sinks and the stage-1 start order had taken the side from
+194.8 to 207.6 uW (make test on e8a5da7). The hold gates, which drive one
+switch each, are now half the bit's gate size (2.5 uW less), and the clock
+buffer's second stage is 1.5/3 um instead of 3/6 um into its 47 fF line
+(5.5 uW less, with edges of 216 and 136 ps against 110 and 77 ps at tt). The
+slower clock edges also lowered the residue-path gain by about 1.8 % (design
+failure notes).
 
 Layout
 ------
