@@ -178,9 +178,9 @@ Blocks
        the vref-starting ones, so each top plate reaches its level from
        below. The reset is a 38/0.18 um PMOS, opened gently by a weak
        pull-up. Its length keeps its leakage at 125 C off the held residue.
-     - alpha1 0.947 at ss_cold; the MSB move leaves 0.37 LSB (ss_cold) at its
+     - alpha1 0.947 at ss_cold; the MSB move leaves 0.38 LSB (ss_cold) at its
        comparison; top plates at most 1.93 V at ff_hot with +-1.0 V inputs
-       (topplate bench, make test on e8a5da7)
+       (gain and topplate benches, CI on 946961b)
    * - comparator
      - StrongARM latch with an NMOS pair (8/0.3 um, latch NMOS 2/0.3 um), evaluating while clk is
        low and en is high, followed by inverters and a NOR set-reset latch.
@@ -212,11 +212,12 @@ Blocks
        driven against the enable, takes back the charge that the sinks hand
        to the bias line when the enable turns them on.
      - largest step 1.22 to 1.31 % over five seeds at tt (dac_mismatch
-       bench); best codes 17, 25 and 1 at tt, ss_cold and ff_hot (gain
+       bench); best codes 18, 27 and 4 at tt, ss_cold and ff_hot (gain
        bench); bias within 2 % 0.19 to 0.59 us after the supply ramp
        (startup bench); ripple on loop_n 0.23 to 0.25 mV (reference_stability
-       bench), all from make test on e8a5da7 with the extracted DAC; a 50 mV
-       supply step moves the trimmed gain 0.78 % at ss, 125 C, 1.71 V. Half the loop current
+       bench), all from CI on 946961b with the extracted DAC; a 50 mV
+       supply step moves the trimmed gain 0.99 % at ss, 125 C, 1.71 V, both
+       gains from runs of one deck (trim_supply bench, CI). Half the loop current
        brought the converter's analog power at tt from 221.5 to 195.0 uW
        (sine bench, design run)
    * - cdac2
@@ -228,7 +229,7 @@ Blocks
 Power
 -----
 
-The analog side draws SINE_UW uW at tt and 10 MS/s (sine bench, CI_RUN),
+The analog side draws 198.68 uW at tt and 10 MS/s (sine bench, CI on 946961b),
 within the 200 uW that the logic's budget leaves it. Supply meters on each
 block of one sine run at tt (conversions 2 to 9, code 17, design run with the
 drawn amplifier and DAC, after the last circuit change) split it as below.

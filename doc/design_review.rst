@@ -401,7 +401,10 @@ range of finding 21 needs the architecture change reviewed below.
        change was 0.04 %, so the mirrors are not the cause.
      - Sinks of 0.75/12 um, with xbalance and xcbalance grown with them.
        The same 50 mV now moves the gain 0.59 % at code 35 (trim probe,
-       extracted) and 0.78 % at the trimmed code (make test on e8a5da7), for
+       extracted) and 0.99 % at the trimmed code 27, with the gains at
+       both supplies from runs of one deck (CI on 946961b; the 0.78 % of
+       make test on e8a5da7 compared a fresh run with the trim search's
+       gain), for
        5.8 uW more at tt; xbalance's driver, whose capacitor grew with
        them, draws 16.9 uW of the DAC's power (supply meters, tt).
        The bias line now settles with a time constant of about 365 ns at

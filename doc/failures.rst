@@ -506,7 +506,10 @@ now 0.75/12 um, which lowers their overdrive by a fifth at the same current.
 The step error between codes depends on the length alone at a given current,
 so dac_step does not move (1.22 to 1.31 % over five seeds). The change for
 50 mV is now 0.59 % at code 35 (trim probe) and 0.78 % at the trimmed code 25
-(trim_supply, make test on e8a5da7). At 1.0/12 um it was 0.33 %, for twice the
+(trim_supply, make test on e8a5da7). That figure compared a fresh run at the
+lower supply with the trim search's gain, and runs differ by up to 0.16 %;
+with both gains from runs of one deck it reads 0.99 % at code 27, just inside
+the 1 % limit (CI on 946961b). At 1.0/12 um it was 0.33 %, for twice the
 gate area on the bias line. The wider sinks cost 5.8 uW at tt, and
 reference_window_spread at ss_cold_rclow went from 0.077 to 0.1004 %,
 just over its 0.1 % limit, in the same step that moved the pair's gates in
@@ -545,8 +548,10 @@ clock buffer, where nothing needed the width:
    to 9.380 at code 32, trim probes with only the buffer changed), while
    the reference run's levels moved by only 1 mV on bias. So the gain
    depends on the clock line's edges, whose wire load is still an estimate,
-   and every trim code moves up by about three. Which device carries the
-   dependence was not isolated.
+   and every trim code moves up by about three. With only the DAC's clock
+   taken from a source of 100 ps edges, the gain returned to 8.062 and
+   9.542, so the dependence lies in the DAC's phase generator and switched
+   capacitor; which of their edges carries it was not isolated.
 
 Together the meters read 199.5 uW over the same conversions, against 208.3
 before. The sine bench's own figure is in the design note.

@@ -27,21 +27,20 @@ and the sequencer is synthesizable SystemVerilog that runs inside ngspice throug
 The residue amplifier and the current DAC are drawn, pass signoff's DRC and LVS, and are simulated as extracted
 from their layouts (capacitance only; the DAC's parallel units folded into one instance each) in every bench. The
 other analog blocks are schematics with junction areas and estimated wire loads, and the sequencer runs as RTL in
-d_cosim. There is no model yet. Each figure names its run: "CI" is `make test`, the test command that
-`bash .ci/run` calls, on the tree of commit e8a5da7 (a clean-clone `bash .ci/run` of it had not ended when these
-figures were written), "design" a `signoff sim` of that bench made while designing, after the last circuit
-change, and `make sine` the README's first command on a fresh clone.
+d_cosim. There is no model yet. Each figure names its run: "CI" is the clean-clone `bash .ci/run` of commit
+946961b (empty HOME), whose `make test` is the README's test command, "design" a `signoff sim` of that bench made
+while designing, after the last circuit change, and `make sine` the README's first command on a fresh clone.
 
 | Row (specification) | Limit | Figure | Corner | Bench (run) | Source |
 |---|---|---|---|---|---|
-| sine_typical: SNDR, 4.69 MHz, -0.5 dBFS, 32 points | at least 56 dB | 60.97 dB (SFDR 64.7 dB, code 17) | tt | sine (CI) | extracted amplifier and DAC, with the sequencer |
+| sine_typical: SNDR, 4.69 MHz, -0.5 dBFS, 32 points | at least 56 dB | 60.40 dB (SFDR 66.0 dB, code 18) | tt | sine (CI) | extracted amplifier and DAC, with the sequencer |
 | dc_levels: largest error of 8 DC levels | at most 2 LSB | 0, 0, 1.0 LSB | tt, ss_cold, ff_hot | dc (CI) | as above |
-| residue_gain: best \|G/8 - 1\| over the trim search's codes | at most 1 % | 0.182, 0.069, 0.042 % (codes 17, 25, 1) | tt, ss_cold, ff_hot | gain (CI) | extracted |
-| residue_gain_mid_code: \|G/8 - 1\| at code 32 (reported) | - | 7.98, 3.29, 19.33 % | tt, ss_cold, ff_hot | gain (CI) | extracted |
+| residue_gain: best \|G/8 - 1\| over the trim search's codes | at most 1 % | 0.121, 0.173, 0.002 % (codes 18, 27, 4) | tt, ss_cold, ff_hot | gain (CI) | extracted |
+| residue_gain_mid_code: \|G/8 - 1\| at code 32 (reported) | - | 7.10, 2.11, 17.30 % | tt, ss_cold, ff_hot | gain (CI) | extracted |
 | residue_noise: .noise estimate | at most 200 uV rms | 102.2, 87.5, 122.9 uV rms | tt, ss_cold, ff_hot | noise (CI) | extracted |
-| supply_rejection: largest shift of the mean of 16 codes over three ripple phases | at most 1 LSB | 0.0067, 0.0211 LSB | tt, ss_cold | psrr (CI) | extracted amplifier and DAC |
+| supply_rejection: largest shift of the mean of 16 codes over three ripple phases | at most 1 LSB | 0.0088, 0.0209 LSB | tt, ss_cold | psrr (CI) | extracted amplifier and DAC |
 | bias_startup: reference within 2 % after the ramp | at most 2000 ns | 188, 586, 551 ns | tt, ss_cold, ff_hot | startup (CI) | extracted DAC |
-| power: supplies and vref, plus routed logic | at most 500 uW | analog 207.6 uW, over its 200 uW share; synthesized sequencer 564 uW (not routed): pending | tt | sine and logic (CI) | as above; logic synthesized |
+| power: supplies and vref, plus routed logic | at most 500 uW | analog 198.68 uW, within its 200 uW share; synthesized sequencer 564 uW (not routed): pending | tt | sine and logic (CI) | as above; logic synthesized |
 | logic_reset: unknown outputs after reset | 0 | 0 | - | logic (CI) | RTL in Icarus |
 
 residue_gain is judged on the trim search: codes 8, 32 and 56, then the predicted code and its neighbours, each as
@@ -50,59 +49,60 @@ codes). The calibration, SNDR over corners, DNL and model-agreement rows need th
 rows need the routed logic; they and every other unmet figure are in `signoff/pending`, which CI prints.
 
 The gain does not follow the capacitor corner closely enough for the current DAC's range: the trim codes run from
-0 (ss at -40 C, 1.71 V, passives low, 2.45 % high there) to 59 (ff at 125 C, 1.89 V, passives high), and ff_hot
-trims at code 1, against the 6 to 54 that leave room for mismatch. The cause (the loop's gm R law in moderate
-inversion, and wiring on the switched capacitor) and the reference that would mend it are in doc/design_review.rst;
-those rows, reference_window_spread at ss_cold_rclow (0.1004 % against 0.1) and the analog power over its 200 uW
-share are pending.
+1 (ss at -40 C, 1.71 V, passives low) to 61 (ff at 125 C, 1.89 V, passives high), and ff_hot trims at code 4,
+against the 6 to 54 that leave room for mismatch; every other crossing and corner trims between 12 and 27 (make
+crossings, doc/crossings.rst). The cause (the loop's gm R law in moderate inversion, and wiring on the switched
+capacitor) and the reference that would mend it are in doc/design_review.rst; those three rows and
+reference_window_spread at ss_cold_rclow (0.1004 % against 0.1) are pending.
 
 | Own row (signoff/barley.toml, crossings.toml, current_dac.toml) | Limit | Figure | Bench (run) | Source |
 |---|---|---|---|---|
-| stage1_settling, stage2_hold | 1 LSB, 0.1 LSB | 0.012, 0.367, 0.015 LSB; at most 9.8e-5 LSB (tt, ss_cold, ff_hot) | gain (CI) | extracted amplifier and DAC |
-| gain_ss_hot_low, gain_ff_cold_high, gain_ff_hot_rchigh, gain_ss_cold_rclow: trimmed \|G/8 - 1\| | at most 1 % | 0.117 % (code 25), 0.080 % (code 16), 0.059 % (code 59); 2.449 % at code 0 at ss_cold_rclow: pending | trim and trim_supply (CI, signoff/crossings.toml) | extracted |
-| trim_code (tt, ss_cold, ff_hot), trim_code_ss_cold_rclow, trim_code_ff_hot_rchigh | 6 to 54 | 17, 25, 1; 0; 59: ff_hot and both passive crossings pending | gain, trim, trim_supply (CI) | extracted |
-| supply_gain: trimmed gain's change for 50 mV less vdd (ss_hot_low, ff_hot_rchigh) | at most 1 % | 0.781, 0.121 % | trim_supply (CI) | extracted |
-| gain_trim_mismatch: trimmed gain, 5 seeds | at most 1 % | 0.218 to 0.385 % (codes 12 to 26) | trim (CI) | extracted |
+| stage1_settling, stage2_hold | 1 LSB, 0.1 LSB | 0.004, 0.378, 0.016 LSB; at most 1.2e-4 LSB (tt, ss_cold, ff_hot) | gain (CI) | extracted amplifier and DAC |
+| gain_ss_hot_low, gain_ff_cold_high, gain_ff_hot_rchigh, gain_ss_cold_rclow: trimmed \|G/8 - 1\| | at most 1 % | 0.123 % (code 27), 0.192 % (code 21), 0.061 % (code 61), 0.207 % (code 1) | trim and trim_supply (CI, signoff/crossings.toml) | extracted |
+| trim_code (tt, ss_cold, ff_hot), trim_code_ss_cold_rclow, trim_code_ff_hot_rchigh | 6 to 54 | 18, 27, 4; 1; 61: ff_hot and both passive crossings pending | gain, trim, trim_supply (CI) | extracted |
+| supply_gain: trimmed gain's change for 50 mV less vdd, both in runs of one deck (ss_hot_low, ff_hot_rchigh) | at most 1 % | 0.990, 0.105 % | trim_supply (CI) | extracted |
+| gain_trim_mismatch: trimmed gain, 5 seeds | at most 1 % | 0.030 to 0.530 % (codes 14 to 27) | trim (CI) | extracted |
 | dac_step: largest current step, 5 seeds | at most 1.35 % | 1.224 to 1.312 % | dac_mismatch (CI) | extracted DAC |
 | dac_span: I(63)/I(0) | at least 1.7 | 1.80, 1.79, 1.85 | dac_mismatch (CI, signoff/current_dac.toml) | extracted DAC |
 | reference_ripple | at most 0.6 mV | 0.23, 0.23, 0.25 mV; 0.13 to 0.43 mV at the nine crossings | reference_stability (CI) | extracted DAC |
 | reference_window_spread | at most 0.1 % | 0.046, 0.044, 0.085 %; 0.027 to 0.086 % at the crossings, 0.1004 % at ss_cold_rclow: pending | reference_stability (CI) | extracted DAC |
 | reference_window_current: tail in the window over 29 f C_sc V(sc_node) | 0.8 to 1.5 | 1.30, 1.37, 1.25; 1.15 to 1.50 at the crossings | reference_stability (CI) | extracted DAC |
 | startup_settle: bias_startup at the nine crossings | at most 2000 ns | 520 to 802 ns | startup (CI, signoff/crossings.toml) | extracted DAC |
-| topplate_max, stage1_tracking (ff_hot), at +-1.0 V; topplate_max_crossings (ff_cold_high, ff_hot_rchigh) | 1.95 V, 0.25 LSB | 1.930 V, 0.009 LSB; 1.932 and 1.944 V | topplate (CI) | schematic cdac1, extracted amplifier and DAC |
+| topplate_max, stage1_tracking (ff_hot), at +-1.0 V; topplate_max_crossings (ff_cold_high, ff_hot_rchigh) | 1.95 V, 0.25 LSB | 1.930 V, 0.010 LSB; 1.932 and 1.944 V | topplate (CI) | schematic cdac1, extracted amplifier and DAC |
 | overrange_clip, overrange_recovery (ss_cold, ff_hot) | 0 codes, 2 LSB | 1023 and 0 exact; 0 LSB after them | overrange (CI) | extracted amplifier and DAC |
-| residue_linearity: departure at +-48 LSB | at most 4 % | 1.92, 2.63, 2.25 % | gain (CI) | extracted amplifier and DAC |
+| residue_linearity: departure at +-48 LSB | at most 4 % | 2.10, 2.35, 2.47 % | gain (CI) | extracted amplifier and DAC |
 | amp_offset: 5 seeds | at most 16 LSB | 1.02 to 5.80 LSB | amp_offset (CI) | extracted amplifier and DAC |
 | stage1_weights, stage2_weights: 5 seeds | at most 0.125 LSB | 0.054 and 0.008 LSB | array_weights (CI) | schematic arrays |
 | comparator_offset (5 seeds, tt), comparator_decision (ss_cold) | 16 mV, 2 ns | 11.15 mV, 0.84 ns | comparator_offset (CI) | schematic |
 
 | Design figure | Value | Run |
 |---|---|---|
-| analog power at tt (supplies and vref, 10 MS/s) | 207.6 uW, over the analog side's 200 uW share (194.8 uW before the 0.75/12 um sinks and the stage-1 start order); by block in doc/design.rst | sine (CI) |
-| crossed corners | doc/crossings.rst is still the table of `make crossings` on ceb1bf6, before this step's circuit changes; the run on e8a5da7 was stopped before its end. In the sign-off's own crossing runs, ss_hot_low, ff_cold_high and ff_hot_rchigh trim at codes 25, 16 and 59 within 0.12 %, and ss_cold_rclow reaches only 2.45 % at code 0 | make test on e8a5da7 (signoff/crossings.toml) |
+| analog power at tt (supplies and vref, 10 MS/s) | 198.68 uW, within the analog side's 200 uW share (207.6 uW on e8a5da7, before the stage-1 hold gates were halved and the clock buffer made smaller); by block in doc/design.rst | sine (CI) |
+| crossed corners | doc/crossings.rst, made by `make crossings` on 4e98f57 (the circuits of 946961b): the seven crossings other than the passive ones trim at codes 12 to 27 within 0.32 %, ss_cold_rclow at code 1 (0.207 %) and ff_hot_rchigh at 61 (0.061 %) | make crossings on 4e98f57 |
 | residue amplifier noise breakdown | the four pair fingers carry 98 %; the fitted gamma of 1.7 is the kit's LVT noise model | per-device .noise on the extracted amplifier, [doc/design.rst](doc/design.rst) |
-| supply rejection by ripple phase | fractional shifts with the ripple's edges at the sampling instant, the stage-1 MSB decision and the integration: 0.0061, 0.0067 and 0.0060 LSB at tt, 0.0201, 0.0211 and 0.0207 LSB at ss_cold; no whole code moved; the quiet record's four conversions spread 0.010 and 0.013 LSB | psrr (CI) |
+| supply rejection by ripple phase | fractional shifts with the ripple's edges at the sampling instant, the stage-1 MSB decision and the integration: 0.0088, 0.0083 and 0.0082 LSB at tt, 0.0198, 0.0203 and 0.0209 LSB at ss_cold; no whole code moved; the quiet record's four conversions spread 0.009 and 0.012 LSB | psrr (CI) |
 
 The gain against the current-DAC code at the three corners (the datasheet's first curve), from `make gain-curve`
 (run on commit 8f02e1c, extracted amplifier and DAC, both residue signs at every code after eight warm-up frames,
-two runs of 32 codes a corner; recorded in doc/gain_curve.txt). It was not run again after the sinks were widened
-and the stage-1 reset lengthened, which moved the gain bench's best codes from 23, 31 and 8 to 17, 25 and 1, so the
-curve shows the earlier DAC. Its codes follow each other within a run, so they read up to 0.16 % apart from the gain
-bench's, which reaches each code from the probe codes:
+two runs of 32 codes a corner; recorded in doc/gain_curve.txt). It was not run again after the sinks were widened,
+the stage-1 reset lengthened and the clock buffer made smaller, which moved the gain bench's best codes from 23, 31
+and 8 to 18, 27 and 4, so the curve shows the earlier DAC. Its codes follow each other within a run, so they read up
+to 0.16 % apart from the gain bench's, which reaches each code from the probe codes:
 
 ![gain against code](doc/img/gain_vs_code.png)
 
 ### CI time and budget
 
-`make test` on the tree of e8a5da7 took 103.7 minutes on 8 cores (6220 s wall, 40125 s user and 247 s system
-CPU, about 673 core-minutes), with design probes sharing the cores for part of it. The earlier CI of 6518166 took
-51.2 minutes and about 394 core-minutes. At this load a whole-converter conversion cost 60 to 68 s of one core
-(conversion_s of the sine, dc and psrr benches), against 41 to 46 s then. A clean-clone `bash .ci/run` of
-e8a5da7 was started, and had not ended when these figures were written. This is far over the 30 minutes and the
-150 core-minutes aimed at: a 2-core machine of this speed would need about five and a half hours, beyond CI's
-two. The supply-rejection records are the largest part (120 conversions), then the trim searches (five mismatch
-seeds and four crossings, two of them with the supply step) and the converter benches' own trim searches. CI
-prints these counts after `make test`:
+The clean-clone `bash .ci/run` of 946961b (empty HOME) exited 0 in 98.8 minutes on 8 cores: current_dac and
+residue_amp ended SIGNOFF PASS, and barley and crossings SIGNOFF OPEN with only rows of `signoff/pending` open. Its
+`make test` took
+5921 s wall, 37525 s user and 249 s system CPU (about 630 core-minutes), with `make crossings` and design probes
+sharing the cores for most of it. The earlier CI of 6518166 took 51.2 minutes and about 394 core-minutes. At this
+load a whole-converter conversion cost 54 to 63 s of one core (conversion_s of the sine, dc and psrr benches). This
+is far over the 30 minutes and the 150 core-minutes aimed at: a 2-core machine of this speed would need about five
+and a quarter hours, beyond CI's two. The supply-rejection records are the largest part (120 conversions), then
+the trim searches (five mismatch seeds and four crossings, two of them with the supply step) and the converter
+benches' own trim searches. CI prints these counts after `make test`:
 
 | Bench | Runs | Residue-path frames | Whole-converter conversions |
 |---|---|---|---|
@@ -115,13 +115,13 @@ prints these counts after `make test`:
 | sine | 1 | 15 | 40 |
 | topplate (ff_hot, and 2 crossings) | 3 | 12 | 0 |
 | trim (5 seeds, and 2 crossings) | 7 | 208 | 0 |
-| trim_supply (2 crossings) | 2 | 82 | 0 |
-| total | | 583 | 202 |
+| trim_supply (2 crossings) | 2 | 104 | 0 |
+| total | | 605 | 202 |
 
 The budget is 560 frames and 150 conversions, and both are missed. The conversions cannot meet theirs: the locked
 rows need 32 (sine) and 24 (dc), the overrange rows 8, and the three supply-rejection records of 16 at two
-corners 96, which is 160 before each run's two fill conversions after reset. The frames are 23 over, the supply
-step's own runs of 11 frames at two crossings being part of it. The miss is listed as `ci_budget` in
+corners 96, which is 160 before each run's two fill conversions after reset. The frames are 45 over, the supply
+step's own two runs of 11 frames at each of two crossings being part of it. The miss is listed as `ci_budget` in
 `signoff/pending`.
 
 The drawn blocks, from `make layout-png`:
