@@ -83,11 +83,11 @@ reference_window_spread at ss_cold_rclow (0.1004 % against 0.1) are pending.
 | supply rejection by ripple phase | fractional shifts with the ripple's edges at the sampling instant, the stage-1 MSB decision and the integration: 0.0088, 0.0083 and 0.0082 LSB at tt, 0.0198, 0.0203 and 0.0209 LSB at ss_cold; no whole code moved; the quiet record's four conversions spread 0.009 and 0.012 LSB | psrr (CI) |
 
 The gain against the current-DAC code at the three corners (the datasheet's first curve), from `make gain-curve`
-(run on commit 8f02e1c, extracted amplifier and DAC, both residue signs at every code after eight warm-up frames,
-two runs of 32 codes a corner; recorded in doc/gain_curve.txt). It was not run again after the sinks were widened,
-the stage-1 reset lengthened and the clock buffer made smaller, which moved the gain bench's best codes from 23, 31
-and 8 to 18, 27 and 4, so the curve shows the earlier DAC. Its codes follow each other within a run, so they read up
-to 0.16 % apart from the gain bench's, which reaches each code from the probe codes:
+run on commit 7ca0c8f (the circuits of 946961b; extracted amplifier and DAC, both residue signs at every code after
+eight warm-up frames, two runs of 32 codes a corner; recorded in doc/gain_curve.txt). Its best codes are 18, 27
+and 4 at tt, ss_cold and ff_hot, within 0.12, 0.17 and 0.14 %, and its largest step between codes is 0.78, 0.94
+and 0.85 %. Its codes follow each other within a run, so they read up to 0.16 % apart from the gain bench's, which
+reaches each code from the probe codes:
 
 ![gain against code](doc/img/gain_vs_code.png)
 
@@ -159,7 +159,7 @@ test command is `make test`):
 Other targets: `make layout` draws the two blocks into build/layout and folds the DAC's extraction,
 `make layout-png` renders them, `make crossings` runs each block's shortest bench at the crossings of the
 specification's ranges into doc/crossings.rst, `make gain-curve` measures the gain at all 64 codes at the three
-corners (about 53 core-minutes a corner) and records it in doc/gain_curve.txt, `make curves` draws the curves from
+corners (about 58 core-minutes a corner on 7ca0c8f) and records it in doc/gain_curve.txt, `make curves` draws the curves from
 that record, and `make accuracy` checks the simulator settings on the residue path.
 
 ## Layout of the project
