@@ -1,8 +1,8 @@
 """Trimmed interstage gain on the residue path: the code nearest G = 8 and what it leaves.
 
-With --supply-step the trimmed code is run twice more in the same deck, at vdd
-and at vdd 50 mV lower, warm-up included, and the gain's change between those
-two runs is printed.
+With --supply-step the trimmed code is run twice more as the same single-code
+run, at vdd and at vdd 50 mV lower, warm-up included, and the gain's change
+between those two runs is printed.
 """
 
 import argparse
@@ -18,18 +18,17 @@ SUPPLY_STEP = 0.05
 
 
 def supply_change(corner, code, levels):
-    """The gain at this code in two runs of the same deck, at vdd and SUPPLY_STEP lower, and its change
-    in %, with the frames run. Both runs warm up the same way, so the change is not that between a
+    """The gain at this code from the same single-code run at vdd and at SUPPLY_STEP lower, its change
+    in %, and the frames run. Both runs warm up the same way, so the change is not that between a
     frame of the trim search and a fresh run."""
-    low = dataclasses.replace(corner, vdd=corner.vdd - SUPPLY_STEP)
-    decks = {"trim_supply_nominal": residue.two_sign_deck(corner, [code], levels,
-                                                          f"trim: residue path at code {code}, vdd {corner.vdd:.3f} V, both signs"),
-             "trim_supply_low": residue.two_sign_deck(low, [code], levels,
-                                                      f"trim: residue path at code {code}, vdd {low.vdd:.3f} V, both signs")}
+    corners = {"trim_supply_nominal": corner,
+               "trim_supply_low": dataclasses.replace(corner, vdd=corner.vdd - SUPPLY_STEP)}
+    decks = {name: residue.two_sign_deck(each, [code], levels,
+                                         f"trim: residue path at code {code}, vdd {each.vdd:.3f} V, both signs")
+             for name, each in corners.items()}
     logs = bench.run(decks, corner.folder)
-    nominal, _ = residue.two_sign_gains(logs["trim_supply_nominal"], 1)
-    lowered, _ = residue.two_sign_gains(logs["trim_supply_low"], 1)
-    return nominal[0], lowered[0], 100 * abs(lowered[0] / nominal[0] - 1), residue.frame_count(list(decks.values()))
+    nominal, low = (residue.two_sign_gains(logs[name], 1)[0][0] for name in decks)
+    return nominal, low, 100 * abs(low / nominal - 1), residue.frame_count(list(decks.values()))
 
 
 def main():

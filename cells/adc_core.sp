@@ -5,6 +5,8 @@
 * The line carries about 47 fF (40 fF of wire and the comparators' and the DAC's inverters).
 * Against 3/6 um, 1.5/3 um draws 31.2 against 36.7 uW at tt, and its edges are 216 ps rising
 * and 136 ps falling against 110 and 77 ps (10 to 90 %; supply meters on a sine run, tt).
+* The slower edges lowered the residue-path gain by 1.8 % at ff_hot through the current DAC's
+* phase generator and switched capacitor, so resizing this buffer moves every trim code.
 .subckt clock_buffer clk clk_int vdd vss
 xck1n clk_b clk vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xck1p clk_b clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

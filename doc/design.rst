@@ -217,7 +217,7 @@ Blocks
        (startup bench); ripple on loop_n 0.23 to 0.25 mV (reference_stability
        bench), all from CI on 946961b with the extracted DAC; a 50 mV
        supply step moves the trimmed gain 0.99 % at ss, 125 C, 1.71 V, both
-       gains from runs of one deck (trim_supply bench, CI). Half the loop current
+       gains from the same single-code run at each supply (trim_supply bench, CI). Half the loop current
        brought the converter's analog power at tt from 221.5 to 195.0 uW
        (sine bench, design run)
    * - cdac2

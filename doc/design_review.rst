@@ -402,7 +402,7 @@ range of finding 21 needs the architecture change reviewed below.
      - Sinks of 0.75/12 um, with xbalance and xcbalance grown with them.
        The same 50 mV now moves the gain 0.59 % at code 35 (trim probe,
        extracted) and 0.99 % at the trimmed code 27, with the gains at
-       both supplies from runs of one deck (CI on 946961b; the 0.78 % of
+       both supplies from the same single-code run (CI on 946961b; the 0.78 % of
        make test on e8a5da7 compared a fresh run with the trim search's
        gain), for
        5.8 uW more at tt; xbalance's driver, whose capacitor grew with

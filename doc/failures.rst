@@ -508,7 +508,7 @@ so dac_step does not move (1.22 to 1.31 % over five seeds). The change for
 50 mV is now 0.59 % at code 35 (trim probe) and 0.78 % at the trimmed code 25
 (trim_supply, make test on e8a5da7). That figure compared a fresh run at the
 lower supply with the trim search's gain, and runs differ by up to 0.16 %;
-with both gains from runs of one deck it reads 0.99 % at code 27, just inside
+with both gains from the same single-code run at each supply it reads 0.99 % at code 27, just inside
 the 1 % limit (CI on 946961b). At 1.0/12 um it was 0.33 %, for twice the
 gate area on the bias line. The wider sinks cost 5.8 uW at tt, and
 reference_window_spread at ss_cold_rclow went from 0.077 to 0.1004 %,
@@ -537,7 +537,8 @@ charge of a 30/12 um MOS capacitor back to vdd once a conversion, 16.5 uW in
 the spill follower, which feeds the idle sinks during the window, 25.1 uW in
 the loop and its copies and 12.3 uW in the phase generator. The balance
 capacitor grew with the sinks. The fixes are in the stage-1 array and the
-clock buffer, where nothing needed the width:
+clock buffer, where no row needed the width (stage1_settling at ss_cold
+moved from 0.367 to 0.378 LSB, CI on 946961b):
 
 1. The two hold gates of each flip, which drive one switch each, at half the
    bit's gate size: 2.5 uW less (same meters).
@@ -562,14 +563,15 @@ Bias line slower with the wider sinks
 reference_window_spread read 0.1004 % at ss, -40 C, 1.71 V with passives low
 against its 0.1 % limit. It read 0.077 % there (make crossings on ceb1bf6)
 before the sinks went from 0.5/12 to 0.75/12 um and the bench moved the
-pair's gates to the real top-plate level. A reference run of 8 us with the window charge and the
-bias line printed at every conversion (extracted DAC) shows no steady spread
+pair's gates to the real top-plate level. A reference run of 8 us with the
+window charge and the bias line printed at every conversion (extracted DAC) shows no steady spread
 but a settling tail: the bias line approaches its level with a time constant
 of about 365 ns, so the window charge still rises by 0.09 % over the ten
 conversions that the row reads, 3 to 4 us after the supply ramp began. The
 line carries the gates of 163 units of 0.75/12 um and xbalance, and only the
 four copies into the diode units drive it. A fifth copy into 20 diode units
-read 0.077 % (the same run with the two groups edited in the extracted DAC),
+read 0.077 % (the row's own 4 us run with the two groups edited in the
+extracted DAC),
 for 2.7 uW more at tt. It is not built: 20 diode units make 41 pairs in the
 upper half of the point-symmetric array, which its rows of four pairs cannot
 hold without a row of dummies, and it would take the analog side over its
@@ -618,7 +620,8 @@ bring them inside the window alone. Attempts:
    from 0.313 to 0.273 apart in ln G, against about 0.10 more that codes 6
    to 54 need, and the gain at ff_hot_rchigh flattened from 0.156 to 0.110
    in ln G between codes 8 and 56, as its tail ran short of headroom. The
-   loop's offset also grows as 1/ln K, about 2.5 times for the same devices.
+   loop's offset also grows as 1/ln K, about 2.5 times with xgm_wide at one
+   finger (estimated from the kit's threshold spread, not simulated).
    Not kept.
 
 The mend that remains is a reference that sets gm itself against the switched

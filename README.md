@@ -60,7 +60,7 @@ reference_window_spread at ss_cold_rclow (0.1004 % against 0.1) are pending.
 | stage1_settling, stage2_hold | 1 LSB, 0.1 LSB | 0.004, 0.378, 0.016 LSB; at most 1.2e-4 LSB (tt, ss_cold, ff_hot) | gain (CI) | extracted amplifier and DAC |
 | gain_ss_hot_low, gain_ff_cold_high, gain_ff_hot_rchigh, gain_ss_cold_rclow: trimmed \|G/8 - 1\| | at most 1 % | 0.123 % (code 27), 0.192 % (code 21), 0.061 % (code 61), 0.207 % (code 1) | trim and trim_supply (CI, signoff/crossings.toml) | extracted |
 | trim_code (tt, ss_cold, ff_hot), trim_code_ss_cold_rclow, trim_code_ff_hot_rchigh | 6 to 54 | 18, 27, 4; 1; 61: ff_hot and both passive crossings pending | gain, trim, trim_supply (CI) | extracted |
-| supply_gain: trimmed gain's change for 50 mV less vdd, both in runs of one deck (ss_hot_low, ff_hot_rchigh) | at most 1 % | 0.990, 0.105 % | trim_supply (CI) | extracted |
+| supply_gain: trimmed gain's change for 50 mV less vdd, both from the same single-code run at each supply (ss_hot_low, ff_hot_rchigh) | at most 1 % | 0.990, 0.105 % | trim_supply (CI) | extracted |
 | gain_trim_mismatch: trimmed gain, 5 seeds | at most 1 % | 0.030 to 0.530 % (codes 14 to 27) | trim (CI) | extracted |
 | dac_step: largest current step, 5 seeds | at most 1.35 % | 1.224 to 1.312 % | dac_mismatch (CI) | extracted DAC |
 | dac_span: I(63)/I(0) | at least 1.7 | 1.80, 1.79, 1.85 | dac_mismatch (CI, signoff/current_dac.toml) | extracted DAC |
