@@ -53,9 +53,8 @@ xnor2_pb phase2 phase1 nor2_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1
 
 * DAC bias
 * Four copies into 16 diode units keep the sink unit current of the first loop, and give the bias
-* line the gm to charge the long units' gates (0.57 us to 2 % from a supply ramp at tt, 0.67 us
-* at ss_cold; startup bench, CI, extracted). Three copies into 12 units let the window charge
-* spread 0.13 % at tt (schematic).
+* line the gm to charge the long units' gates after a supply ramp (startup bench). Three copies
+* into 12 units let the window charge spread 0.13 % at tt (schematic).
 xcopy bias loop_p vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 mult=4
 xdiode bias bias vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=12 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 m=16 mult=16
 * No filter capacitor on bias, so the line recovers from a wrong .ic start within a few en periods.

@@ -214,7 +214,8 @@ Blocks
      - largest step 1.22 to 1.31 % over five seeds at tt (dac_mismatch
        bench); best codes 18, 27 and 4 at tt, ss_cold and ff_hot (gain
        bench); bias within 2 % 0.19 to 0.59 us after the supply ramp
-       (startup bench); ripple on loop_n 0.23 to 0.25 mV (reference_stability
+       (startup bench: the DAC alone, enabled throughout at code 32 into
+       15 kohm from vdd); ripple on loop_n 0.23 to 0.25 mV (reference_stability
        bench), all from CI on 946961b with the extracted DAC; a 50 mV
        supply step moves the trimmed gain 0.99 % at ss, 125 C, 1.71 V, both
        gains from the same single-code run at each supply (trim_supply bench, CI). Half the loop current

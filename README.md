@@ -39,14 +39,17 @@ while designing, after the last circuit change, and `make sine` the README's fir
 | residue_gain_mid_code: \|G/8 - 1\| at code 32 (reported) | - | 7.10, 2.11, 17.30 % | tt, ss_cold, ff_hot | gain (CI) | extracted |
 | residue_noise: .noise estimate | at most 200 uV rms | 102.2, 87.5, 122.9 uV rms | tt, ss_cold, ff_hot | noise (CI) | extracted |
 | supply_rejection: largest shift of the mean of 16 codes over three ripple phases | at most 1 LSB | 0.0088, 0.0209 LSB | tt, ss_cold | psrr (CI) | extracted amplifier and DAC |
-| bias_startup: reference within 2 % after the ramp | at most 2000 ns | 188, 586, 551 ns | tt, ss_cold, ff_hot | startup (CI) | extracted DAC |
-| power: supplies and vref, plus routed logic | at most 500 uW | analog 198.68 uW, within its 200 uW share; synthesized sequencer 564 uW (not routed): pending | tt | sine and logic (CI) | as above; logic synthesized |
+| bias_startup: reference within 2 % after the ramp | at most 2000 ns | 188, 586, 551 ns, the DAC enabled throughout at code 32 into 15 kohm from vdd | tt, ss_cold, ff_hot | startup (CI) | extracted DAC |
+| power: supplies and vref, plus routed logic | at most 500 uW | missed by the built parts: 198.68 uW analog and 564 uW synthesized sequencer, 763 uW against 500; pending | tt | sine and logic (CI) | as above; logic synthesized, not routed |
 | logic_reset: unknown outputs after reset | 0 | 0 | - | logic (CI) | RTL in Icarus |
 
 residue_gain is judged on the trim search: codes 8, 32 and 56, then the predicted code and its neighbours, each as
 the slope between residues of -16 and +16 LSB after eight warm-up frames (the row's locked wording still says 64
 codes). The calibration, SNDR over corners, DNL and model-agreement rows need the real-number model, and the logic
 rows need the routed logic; they and every other unmet figure are in `signoff/pending`, which CI prints.
+
+bias_startup and startup_settle time the current DAC alone from a 1 us supply ramp. In the converter the DAC is
+enabled for three of each conversion's 16 periods and feeds the residue amplifier; no CI row times that start-up.
 
 The gain does not follow the capacitor corner closely enough for the current DAC's range: the trim codes run from
 1 (ss at -40 C, 1.71 V, passives low) to 61 (ff at 125 C, 1.89 V, passives high), and ff_hot trims at code 4,
@@ -67,7 +70,7 @@ reference_window_spread at ss_cold_rclow (0.1004 % against 0.1) are pending.
 | reference_ripple | at most 0.6 mV | 0.23, 0.23, 0.25 mV; 0.13 to 0.43 mV at the nine crossings | reference_stability (CI) | extracted DAC |
 | reference_window_spread | at most 0.1 % | 0.046, 0.044, 0.085 %; 0.027 to 0.086 % at the crossings, 0.1004 % at ss_cold_rclow: pending | reference_stability (CI) | extracted DAC |
 | reference_window_current: tail in the window over 29 f C_sc V(sc_node) | 0.8 to 1.5 | 1.30, 1.37, 1.25; 1.15 to 1.50 at the crossings | reference_stability (CI) | extracted DAC |
-| startup_settle: bias_startup at the nine crossings | at most 2000 ns | 520 to 802 ns | startup (CI, signoff/crossings.toml) | extracted DAC |
+| startup_settle: bias_startup at the nine crossings | at most 2000 ns | 520 to 802 ns, the DAC enabled throughout at code 32 into 15 kohm from vdd | startup (CI, signoff/crossings.toml) | extracted DAC |
 | topplate_max, stage1_tracking (ff_hot), at +-1.0 V; topplate_max_crossings (ff_cold_high, ff_hot_rchigh) | 1.95 V, 0.25 LSB | 1.930 V, 0.010 LSB; 1.932 and 1.944 V | topplate (CI) | schematic cdac1, extracted amplifier and DAC |
 | overrange_clip, overrange_recovery (ss_cold, ff_hot) | 0 codes, 2 LSB | 1023 and 0 exact; 0 LSB after them | overrange (CI) | extracted amplifier and DAC |
 | residue_linearity: departure at +-48 LSB | at most 4 % | 2.10, 2.35, 2.47 % | gain (CI) | extracted amplifier and DAC |
