@@ -48,8 +48,8 @@ the slope between residues of -16 and +16 LSB after eight warm-up frames (the ro
 codes). The calibration, SNDR over corners, DNL and model-agreement rows need the real-number model, and the logic
 rows need the routed logic; they and every other unmet figure are in `signoff/pending`, which CI prints.
 
-bias_startup and startup_settle time the current DAC alone from a 1 us supply ramp. In the converter the DAC is
-enabled for three of each conversion's 16 periods and feeds the residue amplifier; no CI row times that start-up.
+The start-up figures are of the current DAC outside the converter. In the converter the DAC is enabled for three
+of each conversion's 16 periods and feeds the residue amplifier; no CI row times that start-up.
 
 The gain does not follow the capacitor corner closely enough for the current DAC's range: the trim codes run from
 1 (ss at -40 C, 1.71 V, passives low) to 61 (ff at 125 C, 1.89 V, passives high), and ff_hot trims at code 4,
